@@ -1,5 +1,7 @@
 * OPERATING-POINT CHECK
-* Needs op run before it and the string variable prefix set to the top instance path.
+* Needs op run before it and the string variable prefix set to the top instance path. Every MOS
+* operating point is written with its full instance name, because an extracted core renumbers its
+* devices and toubra.post finds the OTA devices by their terminal nets in cells.spice.
 .control
 let op_outp = v(outp)
 let op_outn = v(outn)
@@ -7,16 +9,7 @@ let op_vcm = v({$prefix}.vcm)
 echo "outp $&op_outp" > op.txt
 echo "outn $&op_outn" >> op.txt
 echo "vcm $&op_vcm" >> op.txt
-foreach device xmt xm1a1 xm1a2 xm1a3 xm1a4 xm1b1 xm1b2 xm1b3 xm1b4 xmca xmcb xmpsa xmpsb xmpca xmpcb
-  let op_vds = @n.{$prefix}.xcore.{$device}.nsg13_hv_pmos[vds]
-  let op_vdss = @n.{$prefix}.xcore.{$device}.nsg13_hv_pmos[vdss]
-  echo "vds_{$device} $&op_vds" >> op.txt
-  echo "vdss_{$device} $&op_vdss" >> op.txt
-end
-foreach device xmsa xmsb xmqa xmqb xmnca xmncb
-  let op_vds = @n.{$prefix}.xcore.{$device}.nsg13_hv_nmos[vds]
-  let op_vdss = @n.{$prefix}.xcore.{$device}.nsg13_hv_nmos[vdss]
-  echo "vds_{$device} $&op_vds" >> op.txt
-  echo "vdss_{$device} $&op_vdss" >> op.txt
-end
+set altshow
+show n : vds vdss > op_devices.txt
+unset altshow
 .endc

@@ -4,15 +4,16 @@ TOUBRA residual offset change from 3.2 V to 3.3 V
 .options method=gear reltol=1e-4 noopiter itl1=500 itl2=500
 
 * SCHEDULE
-* The .op is taken at 3.2 V with the bridge balanced. Both supplies step together in period 5.
-* Periods 3-4 and 7-8 are averaged and a 0.5 mV/V step at period 9 gives the gain.
-.param tchop=50u tstart=5u tstop=555u
-.csparam tchop=tchop tstart=tstart tstop=tstop
+* Each supply is one run from its own .op with the bridge balanced, so xp/xn start at their DC and
+* need not settle through the pseudo-resistors. Three periods settle and two are averaged. Only the
+* 3.3 V run steps 0.5 mV/V in at period 5 for the gain, which moves by far less than 0.1 % at 3.2 V.
+.param tchop=50u tstart=5u tlow=255u tstop=355u
+.csparam tchop=tchop tstart=tstart tlow=tlow tstop=tstop
 
-VDD vdd 0 PWL(0 3.2 {tstart+5*tchop+5u} 3.2 {tstart+5*tchop+6u} 3.3)
-VBR vbr 0 PWL(0 3.2 {tstart+5*tchop+5u} 3.2 {tstart+5*tchop+6u} 3.3)
+VDD vdd 0 {vdd}
+VBR vbr 0 {vdd}
 .include benches/clock.inc
-VIMB imb vbr PWL(0 0 {tstart+9*tchop+5u} 0 {tstart+9*tchop+6u} 3.3m)
+VIMB imb vbr PWL(0 0 {tstart+5*tchop+5u} 0 {tstart+5*tchop+6u} {1m*vdd})
 IREF vdd_dut iref 5u
 
 * The .op of a mismatch sample can miss from zero, so the floating inputs and the outputs start at
@@ -23,13 +24,29 @@ XDUT vdd_dut 0 inp inn outp outn clk iref toubra
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(imb) v(vbr)
+save v(outp) v(outn) v(imb) v(vbr) v(vdd)
+
+* 3.2 V
+alterparam vdd = 3.2
+reset
+tran 10n $&tlow 0 50n
+let vout = v(outp)-v(outn)
+let emf = (v(imb)-v(vbr))/2
+let supply = v(vdd)
+wrdata supply_low.dat vout emf supply
+
+* 3.3 V
+alterparam vdd = 3.3
+reset
 tran 10n $&tstop 0 50n
 let vout = v(outp)-v(outn)
 let emf = (v(imb)-v(vbr))/2
-wrdata supply.dat vout emf
+let supply = v(vdd)
+wrdata supply_high.dat vout emf supply
+
 echo "period $&tchop" > supply.schedule
 echo "start $&tstart" >> supply.schedule
+echo "low $&tlow" >> supply.schedule
 echo "stop $&tstop" >> supply.schedule
 .endc
 .end

@@ -58,14 +58,42 @@ def test_offset_keeps_magnitude_of_either_sign(tmp_path, offset):
     assert post.offset(tmp_path)["offset_uv"] == pytest.approx(20.0, rel=1e-3)
 
 
-def test_supply_change(tmp_path):
-    time = np.linspace(0.0, START + 11 * PERIOD, 11 * 2000 + 1)
-    period_index = (time - START) // PERIOD
-    emf = np.where(time >= START + 9 * PERIOD + 5e-6, 1.65e-3, 0.0)
-    offset = np.where(period_index >= 5, 13e-6, 4e-6)
-    write_table(tmp_path / "supply.dat", {"time": time, "vout": 32.0 * (emf + offset), "emf": emf})
-    write_schedule(tmp_path, "supply", time[-1])
-    assert post.supply(tmp_path)["offset_change_uv"] == pytest.approx(9.0, rel=1e-3)
+def supply_runs(folder, low_offset, high_offset, gain=32.0):
+    """Two runs at 3.2 V and 3.3 V with fixed input offsets; the 3.3 V run steps 1.65 mV in at period 5."""
+    for name, level, offset, periods in (("low", 3.2, low_offset, 5), ("high", 3.3, high_offset, 7)):
+        time = np.linspace(0.0, START + periods * PERIOD, periods * 2000 + 1)
+        emf = np.where(time >= START + 5 * PERIOD + 5e-6, 1.65e-3, 0.0) if name == "high" else np.zeros_like(time)
+        square = np.where(((time - START) % PERIOD) < PERIOD / 2, 1.0, -1.0)
+        write_table(folder / f"supply_{name}.dat", {"time": time, "vout": gain * (emf + offset) + 2e-4 * square,
+                                                    "emf": emf, "supply": np.full_like(time, level)})
+    (folder / "supply.schedule").write_text(
+        f"period {PERIOD}\nstart {START}\nlow {START + 5 * PERIOD}\nstop {START + 7 * PERIOD}\n")
+
+
+@pytest.mark.parametrize("low, high, change", [(4e-6, 13e-6, 9.0), (13e-6, 4e-6, 9.0), (15e-6, -15e-6, 30.0),
+                                                (-15e-6, 15e-6, 30.0)])
+def test_supply_change_is_magnitude_of_signed_difference(tmp_path, low, high, change):
+    """A rising or falling offset, and one that changes sign, give the magnitude of the change."""
+    supply_runs(tmp_path, low, high)
+    figures = post.supply(tmp_path)
+    assert figures["offset_change_uv"] == pytest.approx(change, rel=1e-3)
+    assert figures["offset_low_uv"] == pytest.approx(low * 1e6, rel=1e-3)
+    assert figures["offset_high_uv"] == pytest.approx(high * 1e6, rel=1e-3)
+
+
+def test_supply_run_at_wrong_level_fails(tmp_path):
+    supply_runs(tmp_path, 4e-6, 13e-6)
+    table = np.loadtxt(tmp_path / "supply_low.dat", skiprows=1)
+    table[:, 3] = 3.3
+    np.savetxt(tmp_path / "supply_low.dat", table, header="time vout emf supply", comments="")
+    with pytest.raises(BenchDataError, match="not at 3.2"):
+        post.supply(tmp_path)
+
+
+def test_supply_missing_run_fails(tmp_path):
+    supply_runs(tmp_path, 4e-6, 13e-6)
+    (tmp_path / "supply_high.dat").unlink()
+    assert post.main(["supply", str(tmp_path)]) == 1
 
 
 @pytest.mark.parametrize("shifts", [(3e-6, -5e-6), (-5e-6, 3e-6)])
@@ -131,19 +159,41 @@ def test_power_deck_on_resistive_load(tmp_path):
 
 # OPERATING POINT
 
-def write_op(folder, vds_sink=0.5, vdsat_sink=0.34, common=1.66):
-    lines = [f"outp {common}", f"outn {common}", "vcm 1.65",
-             "vds_xmt -0.9", "vdss_xmt -0.26", f"vds_xmsa {vds_sink}", f"vdss_xmsa {vdsat_sink}"]
-    (folder / "op.txt").write_text("\n".join(lines) + "\n")
+SCHEMATIC = Path(__file__).resolve().parents[1] / "spice" / "core.spice"
 
 
-def test_op_check_passes_saturated_devices(tmp_path):
-    write_op(tmp_path)
-    assert post.check_operating_point(tmp_path)["op_common_mv"] == pytest.approx(10.0)
+def write_op(folder, vds_sink=0.5, vdsat_sink=0.34, common=1.66, extracted=False):
+    """op.txt, op_devices.txt and cells.spice as a run leaves them, on the schematic or renumbered."""
+    (folder / "op.txt").write_text(f"outp {common}\noutn {common}\nvcm 1.65\n")
+    devices = post.subcircuit_devices(SCHEMATIC, "core")
+    lines, blocks = [".subckt core " + " ".join(["vdd", "vss", "xp", "xn", "outp", "outn"])], []
+    for number, (name, (drain, gate, source, body, model)) in enumerate(sorted(devices.items())):
+        instance = f"x{number}" if extracted else name
+        if extracted and name == "xmsa":
+            drain, source = source, drain
+        lines.append(f"{instance.upper()} {drain} {gate} {source} {body} {model} w=1u l=1u")
+        vds, vdsat = (vds_sink, vdsat_sink) if name == "xmsa" else (0.9, 0.2)
+        if model.endswith("pmos"):
+            vds, vdsat = -vds, -vdsat
+        blocks.append(f"n.xdut.xcore.{instance}.n{model}:\n    model              = xdut.xcore.{instance}:psp\n"
+                      f"        vds {vds}\n       vdss {vdsat}\n")
+    blocks.append("n.xdut.xcore.xrk.nr1:\n    model              = xdut.xcore.xrk:rmod_rhigh\n"
+                  "        vds             ?????????\n       vdss             ?????????\n")
+    (folder / "cells.spice").write_text("\n".join(lines + [".ends core"]) + "\n")
+    (folder / "op_devices.txt").write_text("".join(blocks))
 
 
-def test_op_check_fails_in_triode(tmp_path):
-    write_op(tmp_path, vds_sink=0.2)
+@pytest.mark.parametrize("extracted", [False, True])
+def test_op_check_passes_saturated_devices(tmp_path, extracted):
+    write_op(tmp_path, extracted=extracted)
+    figures = post.check_operating_point(tmp_path)
+    assert figures["op_common_mv"] == pytest.approx(10.0)
+    assert figures["op_devices"] == len(post.OTA_DEVICES)
+
+
+@pytest.mark.parametrize("extracted", [False, True])
+def test_op_check_fails_in_triode(tmp_path, extracted):
+    write_op(tmp_path, vds_sink=0.2, extracted=extracted)
     with pytest.raises(BenchDataError, match="xmsa"):
         post.check_operating_point(tmp_path)
 
@@ -156,8 +206,35 @@ def test_op_check_fails_off_common_mode(tmp_path, common):
 
 
 def test_op_check_fails_on_blank_value(tmp_path):
+    write_op(tmp_path)
     shutil.copy(CASES / "blank_op.txt", tmp_path / "op.txt")
     with pytest.raises(BenchDataError):
+        post.check_operating_point(tmp_path)
+
+
+def test_op_check_fails_when_a_device_is_not_found(tmp_path):
+    """A core whose tail sits on other nets finds no tail, and that fails."""
+    write_op(tmp_path, extracted=True)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist.read_text().replace(" tail vbp vdd ", " tail2 vbp vdd "))
+    with pytest.raises(BenchDataError, match="xmt"):
+        post.check_operating_point(tmp_path)
+
+
+def test_op_check_fails_without_operating_points(tmp_path):
+    write_op(tmp_path, extracted=True)
+    (tmp_path / "op_devices.txt").write_text("")
+    with pytest.raises(BenchDataError):
+        post.check_operating_point(tmp_path)
+
+
+def test_op_check_fails_on_unknown_value(tmp_path):
+    write_op(tmp_path)
+    points = tmp_path / "op_devices.txt"
+    text = points.read_text()
+    first = text.index("n.xdut.xcore.xmt.")
+    points.write_text(text[:first] + text[first:].replace("vds -0.9", "vds ?????????", 1))
+    with pytest.raises(BenchDataError, match="xmt"):
         post.check_operating_point(tmp_path)
 
 

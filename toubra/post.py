@@ -55,12 +55,28 @@ def offset(folder):
 
 
 def supply(folder):
-    _, _, _, mean = chopped(folder, "supply")
-    low = mean("vout", 3, 2)
-    high = mean("vout", 7, 2)
-    gain_ratio = measure.gain_between(high, mean("vout", 10), mean("emf", 7, 2), mean("emf", 10))
-    return {"offset_change_uv": abs(high - low) / gain_ratio * 1e6, "offset_low_uv": low / gain_ratio * 1e6,
-            "offset_high_uv": high / gain_ratio * 1e6}
+    """Offset change between the 3.2 V and 3.3 V runs, each from its own operating point."""
+    values = read_values(folder / "supply.schedule", ["period", "start", "low", "stop"])
+    period, start = values["period"], values["start"]
+    runs = {}
+    for name, supply_level, stop in (("low", 3.2, values["low"]), ("high", 3.3, values["stop"])):
+        table = read_table(folder / f"supply_{name}.dat", ["time", "vout", "emf", "supply"], min_rows=100)
+        if table["time"][-1] < stop * (1 - 1e-9):
+            raise BenchDataError(f"supply {name} run ended at {table['time'][-1]:.4g} s, before {stop:.4g} s")
+        if np.max(np.abs(table["supply"] - supply_level)) > 1e-3:
+            raise BenchDataError(f"supply {name} run is not at {supply_level} V")
+        runs[name] = table
+
+    def mean(name, column, first, count=1):
+        table = runs[name]
+        return measure.window_mean(table["time"], table[column], start + first * period,
+                                   start + (first + count) * period)
+
+    gain_ratio = measure.gain_between(mean("high", "vout", 3, 2), mean("high", "vout", 6),
+                                      mean("high", "emf", 3, 2), mean("high", "emf", 6))
+    low = mean("low", "vout", 3, 2) / gain_ratio
+    high = mean("high", "vout", 3, 2) / gain_ratio
+    return {"offset_change_uv": abs(high - low) * 1e6, "offset_low_uv": low * 1e6, "offset_high_uv": high * 1e6}
 
 
 def ripple(folder):
@@ -98,27 +114,116 @@ def startup(folder):
 
 # STATIC BENCHES
 
-def check_operating_point(folder):
-    """Output common mode near vcm and every OTA device saturated at .op."""
-    path = folder / "op.txt"
+OTA_DEVICES = ("xmt", "xm1a1", "xm1a2", "xm1a3", "xm1a4", "xm1b1", "xm1b2", "xm1b3", "xm1b4", "xmca", "xmcb",
+               "xmsa", "xmsb", "xmqa", "xmqb", "xmnca", "xmncb", "xmpsa", "xmpsb", "xmpca", "xmpcb")
+SCHEMATIC = Path(__file__).resolve().parents[1] / "spice" / "core.spice"
+
+
+def subcircuit_devices(path, name):
+    """Instance name to (drain, gate, source, body, model) for every X line of one subcircuit."""
+    path = Path(path)
     if not path.is_file():
         raise BenchDataError(f"{path}: no such file")
-    values = read_values(path, ["outp", "outn", "vcm"])
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
+    devices, inside = {}, False
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1:
+            inside = words[1] == name
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            if len(nets) >= 5:
+                devices[words[0]] = tuple(nets[:5])
+    if not devices:
+        raise BenchDataError(f"{path}: no device in subcircuit {name}")
+    return devices
+
+
+def read_operating_points(path):
+    """Device path to its parameters from ngspice's `show` with altshow set; '?' values stay None."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchDataError(f"{path}: no such file")
+    devices, current = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) == 1 and words[0].endswith(":"):
+            current = devices.setdefault(words[0][:-1].lower(), {})
+        elif current is None:
+            raise BenchDataError(f"{path}: unparsed line {line!r}")
+        elif words[0] == "model":
+            continue
+        elif len(words) == 2:
+            try:
+                current[words[0]] = float(words[1])
+            except ValueError:
+                if set(words[1]) != {"?"}:
+                    raise BenchDataError(f"{path}: unparsed line {line!r}") from None
+                current[words[0]] = None
+        else:
+            raise BenchDataError(f"{path}: unparsed line {line!r}")
+    if not devices:
+        raise BenchDataError(f"{path}: no device")
+    return devices
+
+
+def ota_devices(run_netlist, schematic=SCHEMATIC):
+    """Each OTA device of the schematic with the run's core devices on the same nets and model.
+
+    Drain and source are taken as a set, since extraction may swap them.
+    """
+    wanted = subcircuit_devices(schematic, "core")
+    present = subcircuit_devices(run_netlist, "core")
+    matches = {}
+    for device in OTA_DEVICES:
+        if device not in wanted:
+            raise BenchDataError(f"{schematic}: no OTA device {device}")
+        drain, gate, source, body, model = wanted[device]
+        found = sorted(name for name, (d, g, s, _, m) in present.items()
+                       if g == gate and m == model and {d, s} == {drain, source})
+        if not found:
+            raise BenchDataError(f"no device of the run's core on the nets of {device} ({drain} {gate} {source})")
+        matches[device] = found
+    return matches
+
+
+def check_operating_point(folder):
+    """Output common mode near vcm and every OTA device saturated at .op."""
+    values = read_values(folder / "op.txt", ["outp", "outn", "vcm"])
     common = 0.5 * (values["outp"] + values["outn"])
     if abs(common - values["vcm"]) > CM_LIMIT:
         raise BenchDataError(f"output common mode {common:.4f} V is {common - values['vcm']:+.4f} V from vcm")
 
-    devices = sorted(name[4:] for name in values if name.startswith("vds_"))
-    if not devices:
-        raise BenchDataError(f"{path}: no device listed")
-    for device in devices:
-        vds = values[f"vds_{device}"]
-        vdsat = values.get(f"vdss_{device}")
-        if vdsat is None:
-            raise BenchDataError(f"{path}: no vdss for {device}")
-        if abs(vds) < abs(vdsat):
-            raise BenchDataError(f"{device} is not saturated: vds {vds:.3f} V, vdsat {vdsat:.3f} V")
-    return {"op_common_mv": (common - values["vcm"]) * 1e3}
+    points = {}
+    for path, parameters in read_operating_points(folder / "op_devices.txt").items():
+        parts = path.split(".")
+        if len(parts) >= 4 and parts[-3] == "xcore":
+            points[parts[-2]] = parameters
+
+    checked = set()
+    for device, instances in ota_devices(folder / "cells.spice").items():
+        for instance in instances:
+            parameters = points.get(instance)
+            if parameters is None:
+                raise BenchDataError(f"no operating point for {instance} ({device})")
+            vds, vdsat = parameters.get("vds"), parameters.get("vdss")
+            if vds is None or vdsat is None:
+                raise BenchDataError(f"no vds or vdss for {instance} ({device})")
+            if abs(vds) < abs(vdsat):
+                raise BenchDataError(f"{device} ({instance}) is not saturated: vds {vds:.3f} V, vdsat {vdsat:.3f} V")
+            checked.add(instance)
+    return {"op_common_mv": (common - values["vcm"]) * 1e3, "op_devices": len(checked)}
 
 
 def ac_table(folder, bench, names):
