@@ -1,3 +1,8 @@
+.include bias.spice
+.include clocks.spice
+.include core.spice
+.include network.spice
+
 .subckt toubra vdd vss inp inn outp outn clk iref
 
 XBIAS vdd vss iref vbp vbpc vbnc vbn vcm bias
