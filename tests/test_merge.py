@@ -1,0 +1,58 @@
+from pathlib import Path
+
+import pytest
+
+from toubra import merge
+from toubra.data import BenchDataError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def devices(text):
+    return {line.split()[0]: merge.parse_device(line) for line in text.splitlines() if line.startswith("X")
+            and "sg13_hv" in line}
+
+
+def test_parallel_fingers_merge():
+    text, (fingers, count, dummies) = merge.merge((CASES / "fingers_core.spice").read_text())
+    assert (fingers, count, dummies) == (6, 3, 1)
+    merged = devices(text)
+    name, nets, model, parameters = merged["X0"]
+    assert nets == ["da", "xp", "tail", "vdd"]
+    assert parameters["w"] == pytest.approx(30e-6)
+    assert parameters["ng"] == 3
+    assert parameters["ad"] == pytest.approx(7.2e-12)
+    assert parameters["as"] == pytest.approx(3.8e-12)
+    assert parameters["ps"] == pytest.approx(20.76e-6)
+
+
+def test_other_lengths_and_elements_stay():
+    text, _ = merge.merge((CASES / "fingers_core.spice").read_text())
+    merged = devices(text)
+    assert set(merged) == {"X0", "X4", "X5"}
+    assert merged["X4"][3]["l"] == pytest.approx(8e-6)
+    assert merged["X5"][3]["l"] == pytest.approx(4e-6)
+    assert "X3 " not in text
+    for line in ("X6 xp vss rhigh l=100u w=0.5u", "C0 xp tail 1.2f", "C1 da vss 0.5f", ".ends core"):
+        assert line in text.splitlines()
+
+
+def test_garbled_width_fails(tmp_path):
+    source = tmp_path / "core.spice"
+    source.write_text((CASES / "fingers_core.spice").read_text().replace("w=5u l=8u", "w=five l=8u"))
+    assert merge.main([str(source), str(tmp_path / "merged.spice")]) == 1
+    assert not (tmp_path / "merged.spice").exists()
+
+
+def test_unknown_parameter_fails():
+    with pytest.raises(BenchDataError, match="m"):
+        merge.merge("X0 d g s b sg13_hv_nmos w=1u l=1u m=2\n")
+
+
+def test_netlist_without_devices_fails():
+    with pytest.raises(BenchDataError):
+        merge.merge("C0 a b 1f\n")
+
+
+def test_missing_file_fails(tmp_path):
+    assert merge.main([str(tmp_path / "none.spice"), str(tmp_path / "merged.spice")]) == 1
