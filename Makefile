@@ -5,7 +5,7 @@ CORNER ?= tt
 F ?= 420k
 PYTHON ?= python3
 
-.PHONY: deps sim ripple budget test signoff check-corner
+.PHONY: deps sim ripple budget test signoff check-corner layout
 
 deps: build/.deps
 
@@ -36,3 +36,7 @@ test: deps
 
 signoff: deps
 	signoff run $(CONFIG)
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+	$${PYTHON_EXE:-python3} layout/fixup.py build/layout/core.gds

@@ -24,7 +24,7 @@ XMFP4 outn ph2b fn vdd sg13_hv_pmos w=4u l=0.45u ng=1
 
 * TAIL AND INPUT PAIR
 * Each side is four unit devices for the common-centroid array, and the n-well rides on the common source.
-XMT tail vbp vdd vdd sg13_hv_pmos w=160u l=6u ng=20 $ 50 uA, ten P units
+XMT tail vbp vdd vdd sg13_hv_pmos w=160u l=6u ng=16 $ 50 uA, ten P units
 XM1A1 da xp tail tail sg13_hv_pmos w=50u l=1u ng=5 $ gm/Id near 15, gm1 0.37 mS per side
 XM1A2 da xp tail tail sg13_hv_pmos w=50u l=1u ng=5
 XM1A3 da xp tail tail sg13_hv_pmos w=50u l=1u ng=5
@@ -40,10 +40,10 @@ XMCA folda vss da vdd sg13_hv_pmos w=20u l=1u ng=2 $ body effect lifts Vsg for h
 XMCB foldb vss db vdd sg13_hv_pmos w=20u l=1u ng=2
 
 * SINKS
-XMSA folda vbn vss vss sg13_hv_nmos w=30u l=8u ng=6 $ 30 uA, long for low gm and 1/f
-XMSB foldb vbn vss vss sg13_hv_nmos w=30u l=8u ng=6
-XMQA folda ctrlg vss vss sg13_hv_nmos w=10u l=8u ng=2 $ 10 uA steered by the CMFB
-XMQB foldb ctrlg vss vss sg13_hv_nmos w=10u l=8u ng=2
+XMSA folda vbn vss vss sg13_hv_nmos w=30u l=8u ng=3 $ 30 uA, long for low gm and 1/f
+XMSB foldb vbn vss vss sg13_hv_nmos w=30u l=8u ng=3
+XMQA folda ctrlg vss vss sg13_hv_nmos w=10u l=8u ng=1 $ 10 uA steered by the CMFB
+XMQB foldb ctrlg vss vss sg13_hv_nmos w=10u l=8u ng=1
 
 * OUTPUT CHOPPER, N QUAD
 * Make-before-break: ph2b and ph1b are both high through the gap, so the folding nodes never float.
@@ -98,19 +98,5 @@ XMKR1 kout vcm kt1 kt1 sg13_hv_pmos w=10u l=1u ng=1
 XMKP2 kd outn kt2 kt2 sg13_hv_pmos w=10u l=1u ng=1
 XMKR2 kout vcm kt2 kt2 sg13_hv_pmos w=10u l=1u ng=1
 XRK kout ctrl vss rhigh w=0.5u l=3400u $ 10 MOhm, keeper pole near 16 kHz
-
-* ESTIMATED WIRE LOADS
-Cwire_folda folda vss 10f
-Cwire_foldb foldb vss 10f
-Cwire_sna sna vss 5f
-Cwire_snb snb vss 5f
-Cwire_psa psa vss 5f
-Cwire_psb psb vss 5f
-Cwire_spa spa vss 5f
-Cwire_spb spb vss 5f
-Cwire_outp outp vss 20f
-Cwire_outn outn vss 20f
-Cwire_ctrl ctrl vss 10f
-Cwire_tail tail vss 10f
 
 .ends core

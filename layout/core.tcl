@@ -1,0 +1,412 @@
+set out build/layout
+file mkdir $out
+drc off
+snap internal
+load core -silent
+box values 0 0 0 0
+
+# GEOMETRY HELPERS
+
+proc grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc place {cell x y flip} {
+    if {$flip} {
+        getcell $cell h child 0 0 parent [grid $x] [grid $y]
+    } else {
+        getcell $cell child 0 0 parent [grid $x] [grid $y]
+    }
+}
+
+# Every terminal is a metal3 stub that rises (or falls) to the track of its
+# net in the channel of its row. Tracks are metal4, trunks between channels
+# are metal5.
+
+set stubs {}
+proc stub {net x y} { lappend ::stubs [list $net $x $y] }
+
+# MOS DEVICES
+
+proc mos {kind wf l nf x y flip nets {guard 1}} {
+    lassign $nets d g s b
+    set cell [magic::gencell_makecell sg13g2::sg13_hv_${kind}mos w $wf l $l nf $nf \
+        guard $guard viasrc 0 viadrn 0 viagate 100 full_metal 1 topc 1 botc 1 \
+        conn_gates 1 doports 0]
+    place $cell $x $y $flip
+    set sign [expr {$flip ? -1 : 1}]
+    set pitch [expr {$l + 0.38}]
+    set ytop [expr {$y + $wf / 2.0 - 0.07}]
+    set ybot [expr {$y - $wf / 2.0 + 0.07}]
+    set drains {}
+    set sources {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [expr {$x + $sign * ($k - $nf / 2.0) * $pitch}]
+        if {$k % 2 == 0} { lappend drains $xs } else { lappend sources $xs }
+    }
+    if {$nf == 1} {
+        set yd $y
+        set ys $y
+    } else {
+        set yd [expr {$ybot + 0.25}]
+        set ys [expr {$ytop - 0.25}]
+    }
+    strap $drains $yd [expr {$nf == 1}]
+    strap $sources $ys [expr {$nf == 1}]
+    set x0 [lindex $drains 0]
+    set x1 [lindex $sources 0]
+    square via2 $x0 $yd 0.2
+    square via2 $x1 $ys 0.2
+    stub $d $x0 $yd
+    stub $s $x1 $ys
+    set xg [expr {($x0 + $x1) / 2.0}]
+    set yg [expr {$y + $wf / 2.0 + 0.22}]
+    square via2 $xg $yg 0.2
+    stub $g $xg $yg
+    if {$guard} {
+        set xb [expr {$x + $sign * ($nf / 2.0 * $pitch + 0.51)}]
+        set yb [expr {$y + $wf / 2.0 + 0.59}]
+        square metal1 $xb $yb 0.34
+        square metal2 $xb $yb 0.4
+        square via1 $xb $yb 0.2
+        square via2 $xb $yb 0.2
+        stub $b $xb $yb
+    }
+}
+
+proc strap {xs y {upright 0}} {
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+    set half 0.12
+    if {$upright} {
+        set half 0.25
+    } elseif {$x2 - $x1 < 0.7} {
+        set x1 [expr {($x1 + $x2) / 2.0 - 0.35}]
+        set x2 [expr {$x1 + 0.7}]
+    }
+    rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    foreach xs1 $xs { square via1 $xs1 $y 0.2 }
+}
+
+proc halfwidth {kind l nf} {
+    set edge [expr {$kind eq "p" ? 1.28 : 0.97}]
+    return [expr {$nf / 2.0 * ($l + 0.38) + $edge}]
+}
+
+proc halfheight {kind wf} {
+    return [expr {$wf / 2.0 + ($kind eq "p" ? 1.36 : 1.05)}]
+}
+
+# A row is a list of {kind wf l nf flip d g s b}, packed from the left and
+# centred on x = 0.
+
+proc row {y devices {gap 2.0}} {
+    set total [expr {-$gap}]
+    set height 0
+    foreach dev $devices {
+        lassign $dev kind wf l nf
+        set total [expr {$total + 2 * [halfwidth $kind $l $nf] + $gap}]
+        set height [expr {max($height, [halfheight $kind $wf])}]
+    }
+    set x [expr {-$total / 2.0}]
+    set yc [expr {$y + $height}]
+    foreach dev $devices {
+        lassign $dev kind wf l nf flip d g s b
+        set hw [halfwidth $kind $l $nf]
+        mos $kind $wf $l $nf [expr {$x + $hw}] $yc $flip [list $d $g $s $b]
+        set x [expr {$x + 2 * $hw + $gap}]
+    }
+    set ::rowedge [expr {max($::rowedge, $total / 2.0)}]
+    return [expr {2 * $height}]
+}
+set rowedge 0
+
+# Mirror a half row about the axis, exchanging the sides of each net.
+set mirror {da db folda foldb sna snb spa spb psa psb csp csn csb_p csb_n
+    outn outp fp fn xp xn inp inn ap an kt1 kt2}
+proc mirrored {half} {
+    set map {}
+    foreach {a b} $::mirror { lappend map $a $b $b $a }
+    set right {}
+    foreach dev [lreverse $half] {
+        lassign $dev kind wf l nf flip d g s b
+        set nets [string map $map [list $d $g $s $b]]
+        lappend right [list $kind $wf $l $nf [expr {!$flip}] {*}$nets]
+    }
+    return [concat $half $right]
+}
+
+# CHANNELS
+
+set pitch 0.6
+set tracks {}
+proc channel {y dir} {
+    set nets {}
+    foreach st $::stubs {
+        set net [lindex $st 0]
+        if {$net ni $nets} { lappend nets $net }
+    }
+    set i 0
+    foreach net $nets {
+        set yt [expr {$dir eq "up" ? $y + ($i + 0.5) * $::pitch : $y - ($i + 0.5) * $::pitch}]
+        set xs {}
+        foreach st $::stubs {
+            lassign $st n xs1 ys1
+            if {$n ne $net} continue
+            rect metal3 [expr {$xs1 - 0.1}] $ys1 [expr {$xs1 + 0.1}] \
+                [expr {$dir eq "up" ? $yt + 0.15 : $yt - 0.15}]
+            rect metal3 [expr {$xs1 - 0.1}] [expr {$ys1 - 0.15}] [expr {$xs1 + 0.1}] [expr {$ys1 + 0.15}]
+            square via3 $xs1 $yt 0.2
+            lappend xs $xs1
+        }
+        if {[info exists ::trunk($net)]} {
+            foreach xt $::trunk($net) {
+                lappend xs $xt
+                square via4 $xt $yt 0.2
+            }
+            lappend ::levels($net) $yt
+        } elseif {[info exists ::seen($net)]} {
+            error "net $net needs a trunk"
+        }
+        set ::seen($net) 1
+        rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$yt - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$yt + 0.15}]
+        set ::track($net) [list [tcl::mathfunc::min {*}$xs] $yt]
+        incr i
+    }
+    set ::stubs {}
+    return [expr {$i * $::pitch + 0.6}]
+}
+
+# Stack an up row (channel above) or a down row (channel below) at y, and
+# return the y of the next row.
+proc uprow {y devices} {
+    set h [row $y $devices]
+    set y [expr {$y + $h + 0.8}]
+    return [expr {$y + [channel $y up] + 0.8}]
+}
+
+proc downrow {y devices} {
+    set y [expr {$y + 6.0}]
+    set h [row [expr {$y + 0.8}] $devices]
+    set used [channel $y down]
+    if {$used > 6.0} { error "channel below row at $y is too full" }
+    return [expr {$y + 0.8 + $h + 0.8}]
+}
+
+# CMIM CAPACITORS
+# The top plate leaves on TopMetal1 and drops through TopVia1 well clear of
+# the MIM edge, so the via never sits over the dielectric.
+
+proc cap {x y size top bot} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size doports 0]
+    place $cell $x $y 0
+    set hb [expr {$size / 2.0 + 0.6}]
+    set hm [expr {$size / 2.0 - 0.2}]
+
+    set xb [expr {$x - $hb + 0.5}]
+    set yb [expr {$y + $hb + 1.2}]
+    rect metal5 [expr {$x - $hb}] [expr {$y + $hb - 0.1}] [expr {$x - $hb + 1.0}] [expr {$y + $hb + 1.5}]
+    square via4 $xb $yb 0.2
+    square metal4 $xb $yb 0.4
+    square via3 $xb $yb 0.2
+    stub $bot $xb $yb
+
+    set xt [expr {$x + $hm - 0.85}]
+    set yt [expr {$y + $hb + 2.7}]
+    rect metal6 [expr {$x + $hm - 1.7}] [expr {$y + $hm - 0.5}] [expr {$x + $hm}] [expr {$y + $hb + 3.5}]
+    square via5 $xt $yt 0.62
+    rect metal5 [expr {$xt - 0.31}] [expr {$yt - 0.31}] [expr {$xt + 0.31}] [expr {$yt + 1.0}]
+    set yv [expr {$yt + 0.75}]
+    square via4 $xt $yv 0.2
+    square metal4 $xt $yv 0.4
+    square via3 $xt $yv 0.2
+    stub $top $xt $yv
+    return [expr {$y + $hb + 4.0}]
+}
+
+# RHIGH KEEPER RESISTOR
+# Drawn as straight segments in series, joined by metal2 at alternate ends,
+# so both terminals end at the bottom.
+
+proc resistor {y count length first last} {
+    set cell [magic::gencell_makecell sg13g2::rhigh w 0.5 l $length nx 1 snake 0 bar 0 guard 0 doports 0]
+    set step 1.5
+    set x0 [expr {-($count - 1) * $step / 2.0}]
+    set yc [expr {$y + $length / 2.0 + 0.45}]
+    set yh [expr {$length / 2.0 + 0.24}]
+    for {set i 0} {$i < $count} {incr i} {
+        place $cell [expr {$x0 + $i * $step}] $yc 0
+    }
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set xa [expr {$x0 + $i * $step - 0.18}]
+        set xb [expr {$x0 + ($i + 1) * $step + 0.18}]
+        set yj [expr {$i % 2 == 0 ? $yc + $yh : $yc - $yh}]
+        rect metal2 $xa [expr {$yj - 0.185}] $xb [expr {$yj + 0.185}]
+    }
+    foreach {i net} [list 0 $first [expr {$count - 1}] $last] {
+        set xr [expr {$x0 + $i * $step}]
+        square metal2 $xr [expr {$yc - $yh}] 0.4
+        square via2 $xr [expr {$yc - $yh}] 0.2
+        stub $net $xr [expr {$yc - $yh}]
+    }
+    set ::rowedge [expr {max($::rowedge, -$x0 + 1.0)}]
+    return [expr {$length + 1.0}]
+}
+
+# INPUT PAIR
+# Two rows of six units (dummy, ABBA or BAAB, dummy) share one n-well on
+# tail inside their own guard ring. The tail device is split into four
+# pieces at the row ends, each in its own vdd well.
+
+proc pairblock {y} {
+    set unit {10 1 5}
+    set pitch 8.4
+    set rows {{tail db da da db tail} {tail da db db da tail}}
+    set y0 [expr {$y + 6.0}]
+    set yl [expr {$y0 + 7.6}]
+    set yu [expr {$yl + 12.0}]
+    set xring [expr {2.5 * $pitch + 3.6 + 1.0}]
+    set xtail [expr {$xring + 0.77 + 2.5 + [halfwidth p 6 4]}]
+
+    foreach yr [list $yl $yu] order $rows {
+        for {set i 0} {$i < 6} {incr i} {
+            set d [lindex $order $i]
+            set g [string map {da xp db xn} $d]
+            mos p 10 1 5 [expr {($i - 2.5) * $pitch}] $yr [expr {$i >= 3}] [list $d $g tail tail] 0
+        }
+        mos p 10 6 4 [expr {-$xtail}] $yr 0 {tail vbp vdd vdd}
+        mos p 10 6 4 $xtail $yr 1 {tail vbp vdd vdd}
+        if {$yr == $yl} {
+            set used [channel $y0 down]
+            if {$used > 6.0} { error "pair channel is too full" }
+        }
+    }
+
+    set ybot [expr {$yl - 6.0}]
+    set ytop [expr {$yu + 6.0}]
+    set params [dict merge $sg13g2::ruleset {plus_diff_type hvnsd plus_contact_type hvnsc
+        sub_type nwell guard_sub_type nwell guard_sub_surround 0.62 full_metal 1}]
+    box values 0 [grid [expr {($ybot + $ytop) / 2.0}]] 0 [grid [expr {($ybot + $ytop) / 2.0}]]
+    sg13g2::guard_ring [expr {2 * $xring}] [expr {$ytop - $ybot}] $params
+    rect nwell [expr {-$xring - 0.77}] [expr {$ybot - 0.77}] [expr {$xring + 0.77}] [expr {$ytop + 0.77}]
+    square metal1 [expr {-$xring}] $ytop 0.34
+    square metal2 [expr {-$xring}] $ytop 0.4
+    square via1 [expr {-$xring}] $ytop 0.2
+    square via2 [expr {-$xring}] $ytop 0.2
+    stub tail [expr {-$xring}] $ytop
+
+    set yc [expr {$ytop + 0.77 + 0.8}]
+    set ::rowedge [expr {max($::rowedge, $xtail + [halfwidth p 6 4])}]
+    return [expr {$yc + [channel $yc up] + 0.8}]
+}
+
+# TRUNKS
+# Shared nets and the A side leave on the left, the B side on the right, and
+# the clocks take the outermost columns on the left. xp/xn and fp/fn rise
+# near the axis between vss shields.
+
+set edge 58.0
+set left {vss vdd tail da folda sna spa psa csp csb_p outn ctrl vcm vbn kd kout vbp
+    ph2b ph2 ph1b ph1}
+set right {vss vdd tail db foldb snb spb psb csn csb_n outp}
+set i 0
+foreach net $left { lappend trunk($net) [expr {-$edge - 1.0 - 1.2 * $i}]; incr i }
+set i 0
+foreach net $right { lappend trunk($net) [expr {$edge + 1.0 + 1.2 * $i}]; incr i }
+set shields {-22.2 -19.8 -2.2 0 2.2 19.8 22.2}
+array set trunk {xp -1.1 xn 1.1 fp -21.0 fn 21.0}
+
+# FLOORPLAN
+
+proc n {args} { return [concat n $args] }
+proc p {args} { return [concat p $args] }
+
+set y [expr {[resistor 6.8 34 100 kout ctrl] + 6.8 + 0.8}]
+channel 6.0 down
+set yk [expr {$y + 7.0}]
+set ycap 0
+foreach {x size top bot} {-30 8.2 csp csb_p -12 11.5 outn ctrl 12 11.5 outp ctrl 30 8.2 csn csb_n} {
+    set ycap [expr {max($ycap, [cap $x $yk $size $top $bot])}]
+}
+set y [expr {$ycap + 0.8}]
+set y [expr {$y + [channel $y up] + 0.8}]
+
+set y [uprow $y [mirrored [list \
+    [n 1 0.45 1 0 csb_p ph2 ctrl vss] [n 1 0.45 1 0 csp ph2 outp vss] \
+    [n 1 0.45 1 0 csb_p ph1 vbn vss] [n 1 0.45 1 0 csp ph1 vcm vss]]]]
+set y [uprow $y [mirrored [list \
+    [p 7 0.45 4 0 inp ph2b an vdd] [n 7 0.45 2 0 inp ph2 an vss] \
+    [p 7 0.45 4 0 inp ph1b ap vdd] [n 7 0.45 2 0 inp ph1 ap vss]]]]
+set y [uprow $y [mirrored [list \
+    [p 4 0.45 1 0 outp ph2b fp vdd] [n 2 0.45 1 0 outp ph2 fp vss] \
+    [p 4 0.45 1 0 outn ph1b fp vdd] [n 2 0.45 1 0 outn ph1 fp vss]]]]
+set y [uprow $y [list [n 2.5 8 1 0 kd kd vss vss] [n 2.5 8 1 1 kout kout vss vss]]]
+set y [uprow $y [list \
+    [p 8 6 1 0 kt1 vbp vdd vdd] [p 10 1 1 0 kout vcm kt1 kt1] [p 10 1 1 0 kd outp kt1 kt1] \
+    [p 10 1 1 1 kd outn kt2 kt2] [p 10 1 1 1 kout vcm kt2 kt2] [p 8 6 1 1 kt2 vbp vdd vdd]]]
+set y [uprow $y [mirrored [list \
+    [n 10 8 1 0 folda ctrlg vss vss] [n 10 8 1 0 folda vbn vss vss] \
+    [n 10 8 1 0 foldb vbn vss vss] [n 10 8 1 0 folda vbn vss vss]]]]
+set y [uprow $y [mirrored [list \
+    [n 4 0.45 1 0 folda ph1b snb vss] [n 4 0.45 1 0 folda ph2b sna vss]]]]
+set y [uprow $y [mirrored [list [n 10 10 4 0 outn vbnc sna vss]]]]
+set y [uprow $y [mirrored [list [p 10 2 2 0 outn vbpc spa vdd]]]]
+set y [uprow $y [mirrored [list \
+    [p 8 0.45 1 0 psa ph1 spb vdd] [p 8 0.45 1 0 psa ph2 spa vdd]]]]
+set y [uprow $y [mirrored [list \
+    [p 8 6 2 0 psa vbp vdd vdd] [p 8 6 2 0 psb vbp vdd vdd] [p 8 6 2 0 psa vbp vdd vdd]]]]
+set y [uprow $y [mirrored [list [p 10 1 2 0 folda vss da vdd]]]]
+set y [pairblock $y]
+
+# SHIELDS AND PORT EDGE
+
+set ytop [expr {$y + 1.5}]
+rect metal4 [expr {[lindex $trunk(vss) 0] - 0.6}] [expr {$y - 0.15}] [expr {[lindex $trunk(vss) 1] + 0.6}] [expr {$y + 0.15}]
+foreach xt $trunk(vss) { square via4 $xt $y 0.2 }
+lappend levels(vss) $y
+set ylow [lindex [lsort -real $levels(xp)] 0]
+foreach xs $shields {
+    rect metal5 [expr {$xs - 0.3}] [expr {$ylow - 0.3}] [expr {$xs + 0.3}] $ytop
+    square via4 $xs $y 0.2
+}
+foreach net {xp xn fp fn} { lappend levels($net) $ytop }
+
+foreach net [array names levels] {
+    set ys [lsort -real $levels($net)]
+    foreach xt $trunk($net) {
+        rect metal5 [expr {$xt - 0.3}] [expr {[lindex $ys 0] - 0.3}] [expr {$xt + 0.3}] [expr {[lindex $ys end] + 0.3}]
+    }
+}
+if {$rowedge > $edge} { error "rows reach $rowedge, past the trunks at $edge" }
+puts "rows reach $rowedge"
+
+# PORT LABELS
+
+proc pin {net x y layer} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $net c $layer
+}
+foreach net {vdd vss outp outn ph1 ph1b ph2 ph2b vbp vbpc vbnc vbn vcm ctrl ctrlg xp xn fp fn} {
+    if {[info exists levels($net)]} {
+        pin $net [lindex $trunk($net) 0] [lindex [lsort -real $levels($net)] end] metal5
+    } else {
+        pin $net {*}$track($net) metal4
+    }
+}
+foreach net {inp inn ap an} { pin $net {*}$track($net) metal4 }
+
+select top cell
+puts "core bbox [box values]"
+feedback save $out/feedback.txt
+gds write $out/core.gds
+quit -noprompt
