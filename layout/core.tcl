@@ -149,16 +149,68 @@ proc mirrored {half} {
 
 set pitch 0.6
 set tracks {}
-proc channel {y dir} {
+# Signals take the tracks nearest the row, then vss, the clocks and vdd, so
+# vss always lies between the signals and the clocks. A net and its mirror
+# image share a track when their spans do not overlap.
+
+set clocks {ph1 ph1b ph2 ph2b}
+proc rank {net} {
+    if {$net eq "vss"} { return 1 }
+    if {$net in $::clocks} { return 2 }
+    if {$net eq "vdd"} { return 3 }
+    return 0
+}
+
+proc partner {net} {
+    foreach {a b} $::mirror {
+        if {$net eq $a} { return $b }
+        if {$net eq $b} { return $a }
+    }
+    return ""
+}
+
+proc channel {y dir {extra {}}} {
     set nets {}
     foreach st $::stubs {
         set net [lindex $st 0]
         if {$net ni $nets} { lappend nets $net }
     }
-    set i 0
-    foreach net $nets {
-        set yt [expr {$dir eq "up" ? $y + ($i + 0.5) * $::pitch : $y - ($i + 0.5) * $::pitch}]
+    foreach net $extra { if {$net ni $nets} { lappend nets $net } }
+    set ordered {}
+    foreach r {0 1 2 3} {
+        foreach net $nets { if {[rank $net] == $r} { lappend ordered $net } }
+    }
+
+    foreach net $ordered {
         set xs {}
+        foreach st $::stubs { if {[lindex $st 0] eq $net} { lappend xs [lindex $st 1] } }
+        if {[info exists ::trunk($net)]} {
+            lappend xs {*}$::trunk($net)
+        } elseif {[info exists ::seen($net)]} {
+            error "net $net needs a trunk"
+        }
+        set ::seen($net) 1
+        set span($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+
+    set count 0
+    foreach net $ordered {
+        set other [partner $net]
+        if {[info exists index($other)]} {
+            lassign $span($net) a1 a2
+            lassign $span($other) b1 b2
+            if {$a2 + 1.0 < $b1 || $b2 + 1.0 < $a1} {
+                set index($net) $index($other)
+                continue
+            }
+        }
+        set index($net) $count
+        incr count
+    }
+
+    foreach net $ordered {
+        set i $index($net)
+        set yt [expr {$dir eq "up" ? $y + ($i + 0.5) * $::pitch : $y - ($i + 0.5) * $::pitch}]
         foreach st $::stubs {
             lassign $st n xs1 ys1
             if {$n ne $net} continue
@@ -166,25 +218,17 @@ proc channel {y dir} {
                 [expr {$dir eq "up" ? $yt + 0.15 : $yt - 0.15}]
             rect metal3 [expr {$xs1 - 0.1}] [expr {$ys1 - 0.15}] [expr {$xs1 + 0.1}] [expr {$ys1 + 0.15}]
             square via3 $xs1 $yt 0.2
-            lappend xs $xs1
         }
         if {[info exists ::trunk($net)]} {
-            foreach xt $::trunk($net) {
-                lappend xs $xt
-                square via4 $xt $yt 0.2
-            }
+            foreach xt $::trunk($net) { square via4 $xt $yt 0.2 }
             lappend ::levels($net) $yt
-        } elseif {[info exists ::seen($net)]} {
-            error "net $net needs a trunk"
         }
-        set ::seen($net) 1
-        rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$yt - 0.15}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$yt + 0.15}]
-        set ::track($net) [list [tcl::mathfunc::min {*}$xs] $yt]
-        incr i
+        lassign $span($net) x1 x2
+        rect metal4 [expr {$x1 - 0.3}] [expr {$yt - 0.15}] [expr {$x2 + 0.3}] [expr {$yt + 0.15}]
+        set ::track($net) [list $x1 $yt]
     }
     set ::stubs {}
-    return [expr {$i * $::pitch + 0.6}]
+    return [expr {$count * $::pitch + 0.6}]
 }
 
 # Stack an up row (channel above) or a down row (channel below) at y, and
@@ -312,8 +356,9 @@ proc pairblock {y} {
 
 # TRUNKS
 # Shared nets and the A side leave on the left, the B side on the right, and
-# the clocks take the outermost columns on the left. xp/xn and fp/fn rise
-# near the axis between vss shields.
+# the clocks take the outermost columns on the left. xp and fp (xn and fn)
+# rise side by side just outside the pair's gate tracks, with vss shields
+# between and beside them.
 
 set edge 58.0
 set left {vss vdd tail da folda sna spa psa csp csb_p outn ctrl vcm vbn kd kout vbp
@@ -323,8 +368,8 @@ set i 0
 foreach net $left { lappend trunk($net) [expr {-$edge - 1.0 - 1.2 * $i}]; incr i }
 set i 0
 foreach net $right { lappend trunk($net) [expr {$edge + 1.0 + 1.2 * $i}]; incr i }
-set shields {-22.2 -19.8 -2.2 0 2.2 19.8 22.2}
-array set trunk {xp -1.1 xn 1.1 fp -21.0 fn 21.0}
+set shields {-20.1 -17.7 -15.3 15.3 17.7 20.1}
+array set trunk {xp -16.5 xn 16.5 fp -18.9 fn 18.9}
 
 # FLOORPLAN
 
@@ -407,6 +452,5 @@ foreach net {inp inn ap an} { pin $net {*}$track($net) metal4 }
 
 select top cell
 puts "core bbox [box values]"
-feedback save $out/feedback.txt
 gds write $out/core.gds
 quit -noprompt
