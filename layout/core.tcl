@@ -148,7 +148,7 @@ proc mirrored {half} {
 # CHANNELS
 
 set pitch 0.6
-set tracks {}
+
 # Signals take the tracks nearest the row, then vss, the clocks and vdd, so
 # vss always lies between the signals and the clocks. A net and its mirror
 # image share a track when their spans do not overlap.
@@ -169,13 +169,12 @@ proc partner {net} {
     return ""
 }
 
-proc channel {y dir {extra {}}} {
+proc channel {y dir} {
     set nets {}
     foreach st $::stubs {
         set net [lindex $st 0]
         if {$net ni $nets} { lappend nets $net }
     }
-    foreach net $extra { if {$net ni $nets} { lappend nets $net } }
     set ordered {}
     foreach r {0 1 2 3} {
         foreach net $nets { if {[rank $net] == $r} { lappend ordered $net } }
@@ -231,20 +230,10 @@ proc channel {y dir {extra {}}} {
     return [expr {$count * $::pitch + 0.6}]
 }
 
-# Stack an up row (channel above) or a down row (channel below) at y, and
-# return the y of the next row.
 proc uprow {y devices} {
     set h [row $y $devices]
     set y [expr {$y + $h + 0.8}]
     return [expr {$y + [channel $y up] + 0.8}]
-}
-
-proc downrow {y devices} {
-    set y [expr {$y + 6.0}]
-    set h [row [expr {$y + 0.8}] $devices]
-    set used [channel $y down]
-    if {$used > 6.0} { error "channel below row at $y is too full" }
-    return [expr {$y + 0.8 + $h + 0.8}]
 }
 
 # CMIM CAPACITORS
@@ -313,7 +302,6 @@ proc resistor {y count length first last} {
 # pieces at the row ends, each in its own vdd well.
 
 proc pairblock {y} {
-    set unit {10 1 5}
     set pitch 8.4
     set rows {{tail db da da db tail} {tail da db db da tail}}
     set y0 [expr {$y + 6.0}]
@@ -373,9 +361,10 @@ array set trunk {xp -16.5 xn 16.5 fp -18.9 fn 18.9}
 
 # FLOORPLAN
 
-proc n {args} { return [concat n $args] }
-proc p {args} { return [concat p $args] }
+proc nfet {args} { return [concat n $args] }
+proc pfet {args} { return [concat p $args] }
 
+# keeper resistor and CMFB capacitors
 set y [expr {[resistor 6.8 34 100 kout ctrl] + 6.8 + 0.8}]
 channel 6.0 down
 set yk [expr {$y + 7.0}]
@@ -386,31 +375,52 @@ foreach {x size top bot} {-30 8.2 csp csb_p -12 11.5 outn ctrl 12 11.5 outp ctrl
 set y [expr {$ycap + 0.8}]
 set y [expr {$y + [channel $y up] + 0.8}]
 
+# CMFB switches
 set y [uprow $y [mirrored [list \
-    [n 1 0.45 1 0 csb_p ph2 ctrl vss] [n 1 0.45 1 0 csp ph2 outp vss] \
-    [n 1 0.45 1 0 csb_p ph1 vbn vss] [n 1 0.45 1 0 csp ph1 vcm vss]]]]
+    [nfet 1 0.45 1 0 csb_p ph2 ctrl vss] [nfet 1 0.45 1 0 csp ph2 outp vss] \
+    [nfet 1 0.45 1 0 csb_p ph1 vbn vss] [nfet 1 0.45 1 0 csp ph1 vcm vss]]]]
+
+# input chopper
 set y [uprow $y [mirrored [list \
-    [p 7 0.45 4 0 inp ph2b an vdd] [n 7 0.45 2 0 inp ph2 an vss] \
-    [p 7 0.45 4 0 inp ph1b ap vdd] [n 7 0.45 2 0 inp ph1 ap vss]]]]
+    [pfet 7 0.45 4 0 inp ph2b an vdd] [nfet 7 0.45 2 0 inp ph2 an vss] \
+    [pfet 7 0.45 4 0 inp ph1b ap vdd] [nfet 7 0.45 2 0 inp ph1 ap vss]]]]
+
+# feedback chopper
 set y [uprow $y [mirrored [list \
-    [p 4 0.45 1 0 outp ph2b fp vdd] [n 2 0.45 1 0 outp ph2 fp vss] \
-    [p 4 0.45 1 0 outn ph1b fp vdd] [n 2 0.45 1 0 outn ph1 fp vss]]]]
-set y [uprow $y [list [n 2.5 8 1 0 kd kd vss vss] [n 2.5 8 1 1 kout kout vss vss]]]
+    [pfet 4 0.45 1 0 outp ph2b fp vdd] [nfet 2 0.45 1 0 outp ph2 fp vss] \
+    [pfet 4 0.45 1 0 outn ph1b fp vdd] [nfet 2 0.45 1 0 outn ph1 fp vss]]]]
+
+# keeper
+set y [uprow $y [list [nfet 2.5 8 1 0 kd kd vss vss] [nfet 2.5 8 1 1 kout kout vss vss]]]
 set y [uprow $y [list \
-    [p 8 6 1 0 kt1 vbp vdd vdd] [p 10 1 1 0 kout vcm kt1 kt1] [p 10 1 1 0 kd outp kt1 kt1] \
-    [p 10 1 1 1 kd outn kt2 kt2] [p 10 1 1 1 kout vcm kt2 kt2] [p 8 6 1 1 kt2 vbp vdd vdd]]]
+    [pfet 8 6 1 0 kt1 vbp vdd vdd] [pfet 10 1 1 0 kout vcm kt1 kt1] [pfet 10 1 1 0 kd outp kt1 kt1] \
+    [pfet 10 1 1 1 kd outn kt2 kt2] [pfet 10 1 1 1 kout vcm kt2 kt2] [pfet 8 6 1 1 kt2 vbp vdd vdd]]]
+
+# sinks, interdigitated
 set y [uprow $y [mirrored [list \
-    [n 10 8 1 0 folda ctrlg vss vss] [n 10 8 1 0 folda vbn vss vss] \
-    [n 10 8 1 0 foldb vbn vss vss] [n 10 8 1 0 folda vbn vss vss]]]]
+    [nfet 10 8 1 0 folda ctrlg vss vss] [nfet 10 8 1 0 folda vbn vss vss] \
+    [nfet 10 8 1 0 foldb vbn vss vss] [nfet 10 8 1 0 folda vbn vss vss]]]]
+
+# N quad
 set y [uprow $y [mirrored [list \
-    [n 4 0.45 1 0 folda ph1b snb vss] [n 4 0.45 1 0 folda ph2b sna vss]]]]
-set y [uprow $y [mirrored [list [n 10 10 4 0 outn vbnc sna vss]]]]
-set y [uprow $y [mirrored [list [p 10 2 2 0 outn vbpc spa vdd]]]]
+    [nfet 4 0.45 1 0 folda ph1b snb vss] [nfet 4 0.45 1 0 folda ph2b sna vss]]]]
+
+# N cascodes
+set y [uprow $y [mirrored [list [nfet 10 10 4 0 outn vbnc sna vss]]]]
+
+# P cascodes
+set y [uprow $y [mirrored [list [pfet 10 2 2 0 outn vbpc spa vdd]]]]
+
+# P quad
 set y [uprow $y [mirrored [list \
-    [p 8 0.45 1 0 psa ph1 spb vdd] [p 8 0.45 1 0 psa ph2 spa vdd]]]]
+    [pfet 8 0.45 1 0 psa ph1 spb vdd] [pfet 8 0.45 1 0 psa ph2 spa vdd]]]]
+
+# P sources, interdigitated
 set y [uprow $y [mirrored [list \
-    [p 8 6 2 0 psa vbp vdd vdd] [p 8 6 2 0 psb vbp vdd vdd] [p 8 6 2 0 psa vbp vdd vdd]]]]
-set y [uprow $y [mirrored [list [p 10 1 2 0 folda vss da vdd]]]]
+    [pfet 8 6 2 0 psa vbp vdd vdd] [pfet 8 6 2 0 psb vbp vdd vdd] [pfet 8 6 2 0 psa vbp vdd vdd]]]]
+
+# pair cascodes
+set y [uprow $y [mirrored [list [pfet 10 1 2 0 folda vss da vdd]]]]
 set y [pairblock $y]
 
 # SHIELDS AND PORT EDGE
@@ -433,7 +443,6 @@ foreach net [array names levels] {
     }
 }
 if {$rowedge > $edge} { error "rows reach $rowedge, past the trunks at $edge" }
-puts "rows reach $rowedge"
 
 # PORT LABELS
 
@@ -450,7 +459,5 @@ foreach net {vdd vss outp outn ph1 ph1b ph2 ph2b vbp vbpc vbnc vbn vcm ctrl ctrl
 }
 foreach net {inp inn ap an} { pin $net {*}$track($net) metal4 }
 
-select top cell
-puts "core bbox [box values]"
 gds write $out/core.gds
 quit -noprompt
