@@ -149,9 +149,10 @@ proc mirrored {half} {
 
 set pitch 0.6
 
-# Signals take the tracks nearest the row, then vss, the clocks and vdd, so
-# vss always lies between the signals and the clocks. A net and its mirror
-# image share a track when their spans do not overlap.
+# Every signal track has a vss track on each side, so a net and its mirror
+# image see the same neighbours. The clocks and vdd follow the last vss
+# track. A net and its mirror image share a track when their spans do not
+# overlap.
 
 set clocks {ph1 ph1b ph2 ph2b}
 proc rank {net} {
@@ -176,11 +177,11 @@ proc channel {y dir} {
         if {$net ni $nets} { lappend nets $net }
     }
     set ordered {}
-    foreach r {0 1 2 3} {
+    foreach r {0 2 3} {
         foreach net $nets { if {[rank $net] == $r} { lappend ordered $net } }
     }
 
-    foreach net $ordered {
+    foreach net [concat $ordered vss] {
         set xs {}
         foreach st $::stubs { if {[lindex $st 0] eq $net} { lappend xs [lindex $st 1] } }
         if {[info exists ::trunk($net)]} {
@@ -194,22 +195,30 @@ proc channel {y dir} {
 
     set count 0
     foreach net $ordered {
-        set other [partner $net]
-        if {[info exists index($other)]} {
-            lassign $span($net) a1 a2
-            lassign $span($other) b1 b2
-            if {$a2 + 1.0 < $b1 || $b2 + 1.0 < $a1} {
-                set index($net) $index($other)
-                continue
+        if {[rank $net] == 0} {
+            set other [partner $net]
+            if {[info exists slot($other)]} {
+                lassign $span($net) a1 a2
+                lassign $span($other) b1 b2
+                if {$a2 + 1.0 < $b1 || $b2 + 1.0 < $a1} {
+                    set slot($net) $slot($other)
+                    continue
+                }
             }
+            set slot($net) [expr {2 * $count + 1}]
+            incr count
         }
-        set index($net) $count
-        incr count
+    }
+    set slot(vss) [expr {2 * $count}]
+    set shields {}
+    for {set k 0} {$k < $count} {incr k} { lappend shields [expr {2 * $k}] }
+    set next [expr {2 * $count + 1}]
+    foreach net $ordered {
+        if {[rank $net] > 0} { set slot($net) $next; incr next }
     }
 
-    foreach net $ordered {
-        set i $index($net)
-        set yt [expr {$dir eq "up" ? $y + ($i + 0.5) * $::pitch : $y - ($i + 0.5) * $::pitch}]
+    foreach net [concat $ordered vss] {
+        set yt [expr {$dir eq "up" ? $y + ($slot($net) + 0.5) * $::pitch : $y - ($slot($net) + 0.5) * $::pitch}]
         foreach st $::stubs {
             lassign $st n xs1 ys1
             if {$n ne $net} continue
@@ -218,16 +227,23 @@ proc channel {y dir} {
             rect metal3 [expr {$xs1 - 0.1}] [expr {$ys1 - 0.15}] [expr {$xs1 + 0.1}] [expr {$ys1 + 0.15}]
             square via3 $xs1 $yt 0.2
         }
-        if {[info exists ::trunk($net)]} {
-            foreach xt $::trunk($net) { square via4 $xt $yt 0.2 }
-            lappend ::levels($net) $yt
-        }
-        lassign $span($net) x1 x2
-        rect metal4 [expr {$x1 - 0.3}] [expr {$yt - 0.15}] [expr {$x2 + 0.3}] [expr {$yt + 0.15}]
-        set ::track($net) [list $x1 $yt]
+        track $net $yt {*}$span($net)
+    }
+    foreach k $shields {
+        set yt [expr {$dir eq "up" ? $y + ($k + 0.5) * $::pitch : $y - ($k + 0.5) * $::pitch}]
+        track vss $yt {*}$span(vss)
     }
     set ::stubs {}
-    return [expr {$count * $::pitch + 0.6}]
+    return [expr {$next * $::pitch + 0.6}]
+}
+
+proc track {net yt x1 x2} {
+    if {[info exists ::trunk($net)]} {
+        foreach xt $::trunk($net) { square via4 $xt $yt 0.2 }
+        lappend ::levels($net) $yt
+    }
+    rect metal4 [expr {$x1 - 0.3}] [expr {$yt - 0.15}] [expr {$x2 + 0.3}] [expr {$yt + 0.15}]
+    set ::track($net) [list $x1 $yt]
 }
 
 proc uprow {y devices} {
@@ -304,7 +320,7 @@ proc resistor {y count length first last} {
 proc pairblock {y} {
     set pitch 8.4
     set rows {{tail db da da db tail} {tail da db db da tail}}
-    set y0 [expr {$y + 6.0}]
+    set y0 [expr {$y + 10.0}]
     set yl [expr {$y0 + 7.6}]
     set yu [expr {$yl + 12.0}]
     set xring [expr {2.5 * $pitch + 3.6 + 1.0}]
@@ -320,7 +336,7 @@ proc pairblock {y} {
         mos p 10 6 4 $xtail $yr 1 {tail vbp vdd vdd}
         if {$yr == $yl} {
             set used [channel $y0 down]
-            if {$used > 6.0} { error "pair channel is too full" }
+            if {$used > 10.0} { error "pair channel is too full" }
         }
     }
 
@@ -344,14 +360,15 @@ proc pairblock {y} {
 
 # TRUNKS
 # Shared nets and the A side leave on the left, the B side on the right, and
-# the clocks take the outermost columns on the left. xp and fp (xn and fn)
+# the clocks take the outermost columns on the left. Extra vss trunks keep
+# the shared nets and the clocks off the columns of either side. xp and fp (xn and fn)
 # rise side by side just outside the pair's gate tracks, with vss shields
 # between and beside them.
 
 set edge 58.0
-set left {vss vdd tail da folda sna spa psa csp csb_p outn ctrl vcm vbn kd kout vbp
-    ph2b ph2 ph1b ph1}
-set right {vss vdd tail db foldb snb spb psb csn csb_n outp}
+set left {vss vdd tail da folda sna spa psa csp csb_p outn vss ctrl vcm vbn kd kout vbp
+    vss ph2b ph2 ph1b ph1}
+set right {vss vdd tail db foldb snb spb psb csn csb_n outp vss}
 set i 0
 foreach net $left { lappend trunk($net) [expr {-$edge - 1.0 - 1.2 * $i}]; incr i }
 set i 0
@@ -426,7 +443,8 @@ set y [pairblock $y]
 # SHIELDS AND PORT EDGE
 
 set ytop [expr {$y + 1.5}]
-rect metal4 [expr {[lindex $trunk(vss) 0] - 0.6}] [expr {$y - 0.15}] [expr {[lindex $trunk(vss) 1] + 0.6}] [expr {$y + 0.15}]
+rect metal4 [expr {[tcl::mathfunc::min {*}$trunk(vss)] - 0.6}] [expr {$y - 0.15}] \
+    [expr {[tcl::mathfunc::max {*}$trunk(vss)] + 0.6}] [expr {$y + 0.15}]
 foreach xt $trunk(vss) { square via4 $xt $y 0.2 }
 lappend levels(vss) $y
 set ylow [lindex [lsort -real $levels(xp)] 0]
