@@ -126,6 +126,7 @@ proc row {y devices {gap 2.0}} {
         set x [expr {$x + 2 * $hw + $gap}]
     }
     set ::rowedge [expr {max($::rowedge, $total / 2.0)}]
+    set ::rowwidth $total
     return [expr {2 * $height}]
 }
 set rowedge 0
@@ -249,6 +250,29 @@ proc track {net yt x1 x2} {
 proc uprow {y devices} {
     set h [row $y $devices]
     set y [expr {$y + $h + 0.8}]
+    return [expr {$y + [channel $y up] + 0.8}]
+}
+
+# A chopper row sits inside its own substrate ring on vss as well as the
+# rings of its devices. The ring is drawn wider than the minimum because the
+# thick-oxide band that Magic grows around a minimum ring is narrower than
+# TGO.f allows.
+proc ringrow {y devices} {
+    set margin 1.6
+    set h [row [expr {$y + $margin}] $devices]
+    set xr [expr {$::rowwidth / 2.0 + $margin}]
+    set yb $y
+    set yt [expr {$y + $h + 2 * $margin}]
+    set params [dict merge $sg13g2::ruleset {plus_diff_type hvpsd plus_contact_type hvpsc
+        sub_type psub full_metal 1 diff_width 0.4}]
+    box values 0 [grid [expr {($yb + $yt) / 2.0}]] 0 [grid [expr {($yb + $yt) / 2.0}]]
+    sg13g2::guard_ring [expr {2 * $xr}] [expr {$yt - $yb}] $params
+    square metal1 [expr {-$xr}] $yt 0.34
+    square metal2 [expr {-$xr}] $yt 0.4
+    square via1 [expr {-$xr}] $yt 0.2
+    square via2 [expr {-$xr}] $yt 0.2
+    stub vss [expr {-$xr}] $yt
+    set y [expr {$yt + 0.8}]
     return [expr {$y + [channel $y up] + 0.8}]
 }
 
@@ -398,12 +422,12 @@ set y [uprow $y [mirrored [list \
     [nfet 1 0.45 1 0 csb_p ph1 vbn vss] [nfet 1 0.45 1 0 csp ph1 vcm vss]]]]
 
 # input chopper
-set y [uprow $y [mirrored [list \
+set y [ringrow $y [mirrored [list \
     [pfet 7 0.45 4 0 inp ph2b an vdd] [nfet 7 0.45 2 0 inp ph2 an vss] \
     [pfet 7 0.45 4 0 inp ph1b ap vdd] [nfet 7 0.45 2 0 inp ph1 ap vss]]]]
 
 # feedback chopper
-set y [uprow $y [mirrored [list \
+set y [ringrow $y [mirrored [list \
     [pfet 4 0.45 1 0 outp ph2b fp vdd] [nfet 2 0.45 1 0 outp ph2 fp vss] \
     [pfet 4 0.45 1 0 outn ph1b fp vdd] [nfet 2 0.45 1 0 outn ph1 fp vss]]]]
 
