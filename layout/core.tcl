@@ -36,6 +36,11 @@ set stubs {}
 proc stub {net x y} { lappend ::stubs [list $net $x $y] }
 
 # MOS DEVICES
+# Gate contacts are drawn at both ends, because with the bottom one left off
+# the generator leaves pSD short of the gate (pSD.i, pSD.j). The offsets
+# below are the generator's own geometry: stripes at a pitch of l + 0.38 and
+# the ring's centre line 0.51 beyond the last stripe and 0.59 beyond the
+# diffusion.
 
 proc mos {kind wf l nf x y flip nets {guard 1}} {
     lassign $nets d g s b
