@@ -58,8 +58,8 @@ as schematics:
 | Any clock to xp or xn | none extracted |
 | C(xp,xn) | 2.2 fF |
 | Area | 63013 um2 |
-| gain_db at tt and ss_hot | 30.073 dB, 30.066 dB |
-| offset_uv at tt without mismatch | 0.14 uV |
+| gain_db at tt and ss_hot | 30.073 dB, 30.065 dB |
+| offset_uv at tt without mismatch | 0.03 uV |
 
 The build takes about 2 s, DRC 11 s, LVS 2 s and extraction 3 s. One gain run at tt takes 76 s on the
 extracted core, against 47 s on the schematic.
