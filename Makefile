@@ -1,11 +1,16 @@
 CONFIG := signoff/toubra.toml
+CORE_CONFIG := signoff/core.toml
 CORNERS := tt ss_hot ss_cold ff_cold
+VIEWS := extracted schematic
 BENCHES := gain bandwidth offset supply ripple noise power ota loop startup
 CORNER ?= tt
+VIEW ?= extracted
 F ?= 420k
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+VIEW_FLAG = $(if $(filter schematic,$(VIEW)),--schematic,)
 
-.PHONY: deps sim ripple budget test signoff check-corner layout
+.PHONY: deps sim ripple budget test signoff layout pex picture check-corner check-view
 
 deps: build/.deps
 
@@ -17,16 +22,38 @@ check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)" >&2; exit 2;; esac
 
-sim: deps check-corner
+check-view:
+	@case " $(VIEWS) " in *" $(VIEW) "*) ;; \
+	  *) echo "unknown view '$(VIEW)': use extracted or schematic" >&2; exit 2;; esac
+
+# The extracted view simulates build/extracted/core.merged.spice, which make pex writes.
+sim: deps check-corner check-view $(if $(filter extracted,$(VIEW)),pex,)
 	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) $(VIEW_FLAG) || exit 1; \
 	done
 
 # Ripple frequency as ngspice writes it (420k, 1.26Meg, 2e6).
-ripple: deps check-corner
+ripple: deps check-corner check-view $(if $(filter extracted,$(VIEW)),pex,)
 	@echo "$(F)" | grep -Eq '^[0-9]+(\.[0-9]+)?([eE][+-]?[0-9]+)?(k|Meg|MEG|meg)?$$' \
 	  || { echo "bad ripple frequency '$(F)': write it as 420k, 1.26Meg or 2e6" >&2; exit 2; }
-	signoff sim $(CONFIG) ripple --corner $(CORNER) --at fripple=$(F)
+	signoff sim $(CONFIG) ripple --corner $(CORNER) $(VIEW_FLAG) --at fripple=$(F)
+
+# LAYOUT
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/fixup.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	$${PYTHON_EXE:-python3} layout/fixup.py $@
+
+pex: deps build/extracted/core.merged.spice
+
+build/extracted/core.merged.spice: build/layout/core.gds spice/core.spice toubra/merge.py
+	signoff extract $(CORE_CONFIG) core
+	$(PYTHON) -m toubra.merge build/extracted/core.spice $@
+
+picture: build/layout/core.gds
+	$${PYTHON_EXE:-python3} layout/picture.py $< doc/core_layout.png
 
 budget: deps
 	$(PYTHON) -m toubra.budget
@@ -34,9 +61,6 @@ budget: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps pex
 	signoff run $(CONFIG)
-
-layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-	$${PYTHON_EXE:-python3} layout/fixup.py build/layout/core.gds
+	signoff run $(CORE_CONFIG)

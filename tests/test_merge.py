@@ -31,6 +31,8 @@ def test_other_lengths_and_elements_stay():
     merged = devices(text)
     assert set(merged) == {"X0", "X4", "X5"}
     assert merged["X4"][3]["l"] == pytest.approx(8e-6)
+    assert merged["X4"][3]["pre_layout"] == 0
+    assert "pre_layout" not in merged["X5"][3]
     assert merged["X5"][3]["l"] == pytest.approx(4e-6)
     assert "X3 " not in text
     for line in ("X6 xp vss rhigh l=100u w=0.5u", "C0 xp tail 1.2f", "C1 da vss 0.5f", ".ends core"):

@@ -5,7 +5,7 @@ nearly doubles the PSP instances of a run. Fingers on the same gate, drain/sourc
 and length become one device whose width, junction areas and perimeters are the sums and whose ng is
 the finger count. One device of the summed area draws the same mismatch sigma as its fingers together.
 A device with every terminal on one net (a dummy) carries no current and no charge, so it is dropped.
-Every other line is kept as written.
+pre_layout is passed through and must agree within a group. Every other line is kept as written.
 """
 
 import sys
@@ -17,6 +17,7 @@ from .data import BenchDataError
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 KNOWN = set(SUMMED) | {"l", "ng"}
+PASSED = ("pre_layout",)
 
 
 def joined_lines(text):
@@ -36,7 +37,7 @@ def parse_device(line):
     for word in words[1:]:
         if "=" in word:
             key, value = word.split("=", 1)
-            if key.lower() not in KNOWN:
+            if key.lower() not in KNOWN | set(PASSED):
                 raise BenchDataError(f"unexpected parameter {key!r} in {line!r}")
             parameters[key.lower()] = parse_value(value)
     return words[0], nets[:-1], nets[-1].lower(), parameters
@@ -62,9 +63,10 @@ def merge(text):
         if len(set(nets)) == 1:
             dummies += 1
             continue
-        key = (model, gate, frozenset((drain, source)), bulk, round(parameters["l"] * 1e9))
+        passed = tuple(parameters.get(item) for item in PASSED)
+        key = (model, gate, frozenset((drain, source)), bulk, round(parameters["l"] * 1e9), passed)
         if key not in groups:
-            groups[key] = {"name": name, "nets": nets, "model": model, "l": parameters["l"], "ng": 0,
+            groups[key] = {"name": name, "nets": nets, "model": model, "l": parameters["l"], "ng": 0, "passed": passed,
                            **{item: 0.0 for item in SUMMED}}
             order.append(key)
             output.append(key)
@@ -79,7 +81,8 @@ def merge(text):
             group = groups[item]
             sizes = " ".join(f"{key}={group[key]:.6g}" for key in ("w", "l"))
             areas = " ".join(f"{key}={group[key]:.6g}" for key in ("ad", "as", "pd", "ps"))
-            lines.append(f"{group['name']} {' '.join(group['nets'])} {group['model']} {sizes} ng={group['ng']} {areas}")
+            passed = "".join(f" {key}={value:g}" for key, value in zip(PASSED, group["passed"]) if value is not None)
+            lines.append(f"{group['name']} {' '.join(group['nets'])} {group['model']} {sizes} ng={group['ng']} {areas}{passed}")
         else:
             lines.append(item)
     if fingers == 0:
