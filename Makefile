@@ -36,3 +36,9 @@ test: deps
 
 signoff: deps
 	signoff run $(CONFIG)
+
+# The supply bench is left out of the crossings while it is rewritten.
+.PHONY: crossings
+crossings: deps
+	signoff sim benches/crossings.toml gain bandwidth offset ripple noise power ota loop startup \
+	  --corner ff_hot,ss_hot_high,tt_wcs,tt_bcs --schematic --samples 0 -j 2 --out build/runs/crossings
