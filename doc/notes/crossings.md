@@ -83,20 +83,31 @@ state. We ran the failing deck and copies of the start-up bench with one change 
 | maximum step 10 ns | tt_bcs | runs through |
 | bench clock edges 5 ns instead of 1 ns | eight corners | tt, ss_cold and ff_cold stop at a clock edge |
 | bench clock edges 2 ns | tt_bcs | runs through |
-| clk driven straight from the PWL source, inverter removed, maximum step 50, 40 and 25 ns | eight corners each | all 24 run through, 105 us |
+| clk driven straight from the PWL source with the first half period ramped, inverter removed, maximum step 50, 40 and 25 ns | eight corners each | all 24 run through, 105 us |
 
 A smaller step or a slower edge only moves the stop to another edge or corner, so neither is a fix.
 Every stop we saw with the inverter in place fell while the inverter's input passed about 1 V (rising)
 or 1.7 to 2 V (falling), which is where one of its two devices turns on. Without the inverter no run
 stopped, so the trigger points at the bench clock inverter and not at the amplifier.
 
-We propose that the benches drive clk from the PWL source directly, with the levels inverted so that
-the phases stay as they are. In the start-up bench the first half period must follow the supply ramp
-(clk rising to vdd/2 at 5 us), or else clk stands at 3.3 V over an unpowered clock driver and the run
-stops during the ramp. The ripple and supply benches need the clock level to follow their moving
-supply, as it does from a logic gate on the same rail, so there the PWL level should be scaled by the
-supply. That last form has not been run. Until a fix lands, the start-up bench at tt_bcs stays an open
-item of the crossings.
+We propose that the benches drive clk without the inverter, as a B-source that multiplies the bench
+supply by a 0/1 PWL phase with the levels inverted (`BCLK clk 0 V = v(vdd)*v(clk_phase)`). The clock
+level then follows the supply as it does from a logic gate on the same rail, which the ripple and
+supply benches need, and in the start-up bench it ramps with the supply. The same PWL drive without the ramp
+held clk at 3.3 V over the unpowered clock driver and stopped during the
+supply ramp at tt, which the scaled form avoids. We ran the scaled form of the gain, offset, ripple
+and start-up benches at the four locked corners and the four crossings, without mismatch.
+
+| Bench | Runs | Result with the scaled clock |
+|---|---|---|
+| gain | 8 | gain_db 30.069 to 30.082, equal to the bench as it is within 0.001 dB at the crossings |
+| offset | 8 | offset_uv 0.0006 to 0.15 (0.004 to 0.11 at the crossings with the inverter) |
+| ripple | 8 | shift_uv 0.0007 to 0.026 (0.0024 to 0.025 at the crossings with the inverter) |
+| startup | 8 | 105 us everywhere, tt_bcs included |
+
+Every run went through, and each took as long as with the inverter. The supply bench and the mismatch
+samples have not been run with the scaled clock. Until a fix lands, the start-up bench at tt_bcs stays
+an open item of the crossings.
 
 ## Run time
 
