@@ -64,3 +64,9 @@ test: deps
 signoff: deps pex
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
+
+# Crossings that the specification's ranges allow beyond the locked corners, run once outside CI
+.PHONY: crossings
+crossings: deps
+	signoff sim benches/crossings.toml $(BENCHES) \
+	  --corner ff_hot,ss_hot_high,tt_wcs,tt_bcs --schematic --samples 0 -j 2 --out build/runs/crossings
