@@ -39,12 +39,12 @@ ripple: deps check-corner check-view $(if $(filter extracted,$(VIEW)),pex,)
 	signoff sim $(CONFIG) ripple --corner $(CORNER) $(VIEW_FLAG) --at fripple=$(F)
 
 # LAYOUT
-layout: build/layout/core.gds
+layout: deps build/layout/core.gds
 
 build/layout/core.gds: layout/core.tcl layout/fixup.py
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
-	$${PYTHON_EXE:-python3} layout/fixup.py $@
+	$(PYTHON) layout/fixup.py $@
 
 pex: deps build/extracted/core.merged.spice
 
@@ -52,8 +52,8 @@ build/extracted/core.merged.spice: build/layout/core.gds spice/core.spice toubra
 	signoff extract $(CORE_CONFIG) core
 	$(PYTHON) -m toubra.merge build/extracted/core.spice $@
 
-picture: build/layout/core.gds
-	$${PYTHON_EXE:-python3} layout/picture.py $< doc/core_layout.png
+picture: deps build/layout/core.gds
+	$(PYTHON) layout/picture.py build/layout/core.gds doc/core_layout.png
 
 budget: deps
 	$(PYTHON) -m toubra.budget
