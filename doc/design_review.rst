@@ -69,3 +69,66 @@ A finding marked open is not covered yet.
      - minor
      - Chopped benches take .op with the bridge balanced and step the imbalance in afterwards.
      - The gain, offset, supply and ripple benches.
+
+Later reviews
+-------------
+
+The plan for drawing the core, and the plan again after the first landing, were reviewed in the same
+way. The rows below follow those findings, and the cases that failed on the way, into the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The supply row would pass any negative offset change (+15 uV at 3.2 V and -15 uV at 3.3 V
+       reads -30 uV, or 0 uV from absolute means).
+     - major
+     - Already handled by the first supply measurement, which took the magnitude of the difference
+       of the signed, input-referred means per sample. The two-steady-state bench (L2) keeps it.
+     - tests/test_post.py, with a rising and a falling offset and a change of sign (+15 to -15 uV
+       gives 30 uV).
+   * - B1
+     - The .op check probed OTA devices by name, which an extracted netlist renumbers, so every
+       static bench would be voided on the extracted core.
+     - critical
+     - benches/opcheck.inc writes every MOS operating point by its full instance name, and
+       toubra.post finds the OTA devices of the run's netlist by their terminal nets and model. A
+       check that finds none of a device's instances fails.
+     - tests/test_post.py on a schematic and a renumbered netlist, with a device in triode, a device
+       not found and an unknown value, and the bandwidth, noise, ota and loop benches on the
+       extracted core.
+   * - B2
+     - The planted circuit fault patched spice/core.spice, which is no longer simulated once the core
+       is drawn.
+     - major
+     - The fault now swaps fp and fn where spice/toubra.spice connects the network.
+     - The faults check of signoff/toubra.toml (function_tt).
+   * - B3
+     - CI time grows with one extracted device per gate finger and a second .op in the supply bench.
+     - major
+     - toubra.merge merges the parallel fingers of Magic's extraction into one device each (168
+       fingers into 55 devices), and the amplifier's configuration simulates that netlist.
+     - doc/notes/cpu-time.md.
+   * - B4
+     - Nothing bounded the coupling between xp and fp, which adds to Cfb at 0.035 dB per fF.
+     - major
+     - vss shields between and beside xp/fp and xn/fn. toubra.coupling prints the four xp/fp
+       couplings, each held to 2 fF, and the signed clock coupling, held to 40 aF.
+     - The coupling rows of signoff/core.toml, and the planted layout fault (ph1 beside xp).
+   * - B5
+     - A zero-loss Monte Carlo on the schematic says nothing about the extracted core.
+     - major
+     - `make mc` takes VIEW, and the 100-sample records are made on both views.
+     - doc/notes on the input capacitors' series resistance.
+   * - L2
+     - The supply bench stepped vdd inside one run, while the xp/xn common mode settles through
+       about 10 GOhm x 9 pF.
+     - major
+     - Each supply is one run from its own .op (alterparam and reset in one deck).
+     - The offset_supply row, and doc/notes/supply-steady-state.md.
