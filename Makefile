@@ -4,8 +4,13 @@ BENCHES := gain bandwidth offset supply ripple noise power ota loop startup
 CORNER ?= tt
 F ?= 420k
 PYTHON ?= python3
+BENCH ?= offset
+N ?= 10
+VIEW ?= extracted
+JOBS ?= 4
+MC_OUT ?= build/mc/$(BENCH)_$(CORNER)_$(VIEW)
 
-.PHONY: deps sim ripple budget test signoff check-corner
+.PHONY: deps sim ripple mc check-mc budget test signoff check-corner
 
 deps: build/.deps
 
@@ -27,6 +32,17 @@ ripple: deps check-corner
 	@echo "$(F)" | grep -Eq '^[0-9]+(\.[0-9]+)?([eE][+-]?[0-9]+)?(k|Meg|MEG|meg)?$$' \
 	  || { echo "bad ripple frequency '$(F)': write it as 420k, 1.26Meg or 2e6" >&2; exit 2; }
 	signoff sim $(CONFIG) ripple --corner $(CORNER) --at fripple=$(F)
+
+check-mc:
+	@$(PYTHON) -m toubra.montecarlo check '$(BENCH)' '$(CORNER)' '$(N)' '$(VIEW)'
+
+# The counts are printed even when signoff fails, and a lost sample fails the target.
+mc: check-mc deps
+	@status=0; \
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(N) $(if $(filter schematic,$(VIEW)),--schematic) \
+	  -j $(JOBS) --out $(MC_OUT) || status=$$?; \
+	$(PYTHON) -m toubra.montecarlo report $(BENCH) $(CORNER) $(N) $(VIEW) $(MC_OUT) || exit 1; \
+	exit $$status
 
 budget: deps
 	$(PYTHON) -m toubra.budget

@@ -1,77 +1,16 @@
 .subckt network ap an xp xn fp fn vdd vss vbn
 
 * INPUT CAPACITORS
-* Cin is 32 units of the Cfb cell (8 pF), one instance each so every unit draws its own mismatch.
+* Each Cin is one 8 pF plate rather than 32 unit cells, because every cap_cmim carries a 55 mOhm series resistor
+* and 33 of them on xp left its .op unresolved next to the 10 GOhm pseudo-resistor. The kit draws the mismatch from
+* the area, so the ratio spread is that of 32 units, and the side is set so the ratio stays exactly 32.
 * The top plate goes to xp/xn to keep the bottom-plate parasitic on the driven side.
-xcin_p1 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p2 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p3 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p4 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p5 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p6 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p7 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p8 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p9 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p10 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p11 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p12 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p13 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p14 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p15 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p16 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p17 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p18 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p19 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p20 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p21 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p22 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p23 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p24 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p25 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p26 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p27 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p28 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p29 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p30 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p31 xp ap cap_cmim w=12.86u l=12.86u
-xcin_p32 xp ap cap_cmim w=12.86u l=12.86u
-
-xcin_n1 xn an cap_cmim w=12.86u l=12.86u
-xcin_n2 xn an cap_cmim w=12.86u l=12.86u
-xcin_n3 xn an cap_cmim w=12.86u l=12.86u
-xcin_n4 xn an cap_cmim w=12.86u l=12.86u
-xcin_n5 xn an cap_cmim w=12.86u l=12.86u
-xcin_n6 xn an cap_cmim w=12.86u l=12.86u
-xcin_n7 xn an cap_cmim w=12.86u l=12.86u
-xcin_n8 xn an cap_cmim w=12.86u l=12.86u
-xcin_n9 xn an cap_cmim w=12.86u l=12.86u
-xcin_n10 xn an cap_cmim w=12.86u l=12.86u
-xcin_n11 xn an cap_cmim w=12.86u l=12.86u
-xcin_n12 xn an cap_cmim w=12.86u l=12.86u
-xcin_n13 xn an cap_cmim w=12.86u l=12.86u
-xcin_n14 xn an cap_cmim w=12.86u l=12.86u
-xcin_n15 xn an cap_cmim w=12.86u l=12.86u
-xcin_n16 xn an cap_cmim w=12.86u l=12.86u
-xcin_n17 xn an cap_cmim w=12.86u l=12.86u
-xcin_n18 xn an cap_cmim w=12.86u l=12.86u
-xcin_n19 xn an cap_cmim w=12.86u l=12.86u
-xcin_n20 xn an cap_cmim w=12.86u l=12.86u
-xcin_n21 xn an cap_cmim w=12.86u l=12.86u
-xcin_n22 xn an cap_cmim w=12.86u l=12.86u
-xcin_n23 xn an cap_cmim w=12.86u l=12.86u
-xcin_n24 xn an cap_cmim w=12.86u l=12.86u
-xcin_n25 xn an cap_cmim w=12.86u l=12.86u
-xcin_n26 xn an cap_cmim w=12.86u l=12.86u
-xcin_n27 xn an cap_cmim w=12.86u l=12.86u
-xcin_n28 xn an cap_cmim w=12.86u l=12.86u
-xcin_n29 xn an cap_cmim w=12.86u l=12.86u
-xcin_n30 xn an cap_cmim w=12.86u l=12.86u
-xcin_n31 xn an cap_cmim w=12.86u l=12.86u
-xcin_n32 xn an cap_cmim w=12.86u l=12.86u
+xcin_p xp ap cap_cmim w=73u l=73u $ 8005 fF with the 40 aF/um edge term
+xcin_n xn an cap_cmim w=73u l=73u $ 8005 fF with the 40 aF/um edge term
 
 * FEEDBACK CAPACITORS
-xcfb_p xp fp cap_cmim w=12.86u l=12.86u $ unit cell, 250.1 fF with the kit's 40 aF/um edge term
-xcfb_n xn fn cap_cmim w=12.86u l=12.86u $ unit cell, 250.1 fF with the kit's 40 aF/um edge term
+xcfb_p xp fp cap_cmim w=12.86u l=12.86u $ 250.1 fF with the kit's 40 aF/um edge term
+xcfb_n xn fn cap_cmim w=12.86u l=12.86u $ 250.1 fF with the kit's 40 aF/um edge term
 
 * BIAS CURRENTS
 xreference_1 bias_p vbn reference_1 vss sg13_hv_nmos w=0.3u l=10u ng=1 $ four in series take 1/90 of the 5 uA sink unit
@@ -126,9 +65,8 @@ xsink_fn gate_fn bias_n vss vss sg13_hv_nmos w=0.3u l=10u ng=1 $ as xsink_xp
 * PSEUDO-RESISTORS
 * Each side is two equal sections in series, xp to middle_p and middle_p to fp. A section holds one device gated
 * from each of its ends, with the well on the opposite end, so its current is odd in the voltage across it and
-* grows only as sinh(V/2nUt) over the 0.15 V chop swing. The pair is near 10 GOhm at tt. Do not raise it. The
-* 55 mOhm series resistors of the 33 cap_cmim units leave xp badly conditioned at .op, so a loop through the pair
-* already needs itl1=500 itl2=500 to converge, and higher values fail even with them.
+* grows only as sinh(V/2nUt) over the 0.15 V chop swing. The pair is near 10 GOhm at tt. Do not raise it, because
+* it is the only DC path of xp and the .op must still resolve xp next to the Cin and Cfb series resistors.
 xpseudo_xp_outer xp gate_xp middle_p level_middle_p sg13_hv_pmos w=0.3u l=10u ng=1 $ W/L 1/3300 of the replica
 xpseudo_xp_inner middle_p gate_middle_p xp level_xp sg13_hv_pmos w=0.3u l=10u ng=1 $ same device, mirrored
 xpseudo_fp_inner middle_p gate_middle_p fp level_fp sg13_hv_pmos w=0.3u l=10u ng=1 $ same device, mirrored
@@ -147,9 +85,9 @@ Cwire_fp fp vss 10f $ routing from the feedback chopper
 Cwire_fn fn vss 10f $ routing from the feedback chopper
 
 * Metal5 bottom plate to substrate is 7.136 aF/um2 plus 27.5 aF/um fringe (magic ihp-sg13g2-extract.tech,
-* nominal). The plate is 14.06 um square per unit after the 0.6 um Metal5 enclosure.
-Cbottom_ap ap vss 55f $ 32 plates merged into a 4x8 array, 45 fF area and 9 fF outline
-Cbottom_an an vss 55f $ 32 plates merged into a 4x8 array, 45 fF area and 9 fF outline
+* nominal). Each plate is 1.2 um wider than its capacitor after the 0.6 um Metal5 enclosure.
+Cbottom_ap ap vss 47f $ one 74.2 um plate, 39 fF area and 8 fF outline
+Cbottom_an an vss 47f $ one 74.2 um plate, 39 fF area and 8 fF outline
 Cbottom_fp fp vss 3f $ one plate, 1.4 fF area and 1.5 fF edge
 Cbottom_fn fn vss 3f $ one plate, 1.4 fF area and 1.5 fF edge
 

@@ -27,9 +27,10 @@ small" at about 2 us into the ramp, where most devices sit near threshold.
 The chopped benches take the .op again, with the bridge balanced, and start the floating inputs
 (xp, xn), the feedback nodes (fp, fn) and the outputs at mid-rail with a .nodeset. With it the failing
 sample converged, but the last whole sign-off run lost the .op of two other samples (offset at
-ff_cold, samples 9 and 10). The offset row stays in signoff/pending for them. The 28 samples that ran
+ff_cold, samples 9 and 10). The offset row was put in signoff/pending for them. The 28 samples that ran
 read at most 3.15 uV. The two lost samples give no figure.
 
-This is not fixed yet. The next step is the .op itself: the 33 cap_cmim units per side put 600 S of
-series resistance on xp/xn, and the pseudo-resistor bias runs at nA, so a cleaner DC path there is the
-place to look.
+The two lost samples came from the 55 mOhm series resistors of the 32 Cin unit cells, which left the
+.op unable to resolve xp. Cin is now one plate on each side, and 100 offset samples at ff_cold ran
+with none lost. The cause, the fix and the runs are in the note on the series resistance of the input
+capacitors. The .nodeset stays in the chopped benches.

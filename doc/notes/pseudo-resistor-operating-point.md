@@ -11,10 +11,12 @@ their DC.
 
 ## Cause
 
-The amplifier closes its DC loop through the pseudo-resistors (xp follows fp). The 33 cap_cmim units
-on each of xp and xn put about 600 S of 55 mOhm series resistors on that node, so a 3e-12 S element
-next to them is below what Newton can resolve, and the leakage-only element varies by four decades
-over temperature.
+The amplifier closes its DC loop through the pseudo-resistors (xp follows fp). Cin was then 32 unit
+cells, whose 33 cap_cmim units on each of xp and xn put about 600 S of 55 mOhm series resistors on that
+node, so a 3e-12 S element next to them is below what Newton can resolve, and the leakage-only element
+varies by four decades over temperature. Even the 1e-10 S of the biased element was resolved only to
+millivolts there, which later lost two offset samples. Cin is now one plate on each side (note on the
+series resistance of the input capacitors).
 
 ## Fix
 
