@@ -40,5 +40,5 @@ corners ran through. In the last whole sign-off run no chopped run stopped at a 
 offset samples at ff_cold still lost their .op, which is a separate failure with its own note.
 
 Cin has since become one plate per side, which this note's trials had left as no fix for the edges.
-With it, none of the 292 chopped and static runs listed in the note on the series resistance of the
+With it, none of the 332 chopped and static runs listed in the note on the series resistance of the
 input capacitors stopped at a chopper edge.

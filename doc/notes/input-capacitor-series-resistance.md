@@ -72,6 +72,8 @@ mismatch samples at each corner besides its nominal run, and offset and ripple r
 | `signoff sim signoff/toubra.toml gain offset ripple bandwidth noise loop startup power --corner tt,ff_cold --samples 10` | 172 | 0 | offset 2.97 uV (tt sample 10), ripple 0.029 uV (tt sample 3) |
 | `signoff sim signoff/toubra.toml gain bandwidth noise ota loop --corner ss_hot,ss_cold --samples 0` | 10 | 0 | bandwidth 538 kHz, noise 21.2 nV/rtHz, ota 103.3 dB (ss_hot) |
 | `signoff sim signoff/toubra.toml supply --corner ff_cold --samples 10` | 10 | 0 | offset_supply 0.064 uV, sample 2 |
+| `signoff sim signoff/toubra.toml offset supply ripple --corner ss_hot --samples 10` | 30 | 0 | offset 3.17 uV (sample 10), offset_supply 0.087 uV, ripple 0.034 uV |
+| `signoff sim signoff/toubra.toml supply --corner tt --samples 10` | 10 | 0 | offset_supply 0.079 uV, sample 2 |
 
 The 100 samples took 684 s of wall time and 2678 s of CPU time (27 s a sample). Every other row
 that these runs reach is met, and the gain stays at 30.076 to 30.084 dB over the four corners.
