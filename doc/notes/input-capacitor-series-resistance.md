@@ -10,12 +10,13 @@ one mismatch value per instance, scaled by 1/sqrt(area), so the single plate has
 With Cin built as 32 unit cells of the Cfb plate, 2 of 30 offset samples at ff_cold (samples 9 and 10)
 lost their .op in every sign-off run. Dynamic gmin, true gmin and source stepping failed, then the
 transient .op stopped with "timestep too small ... trouble with node inp". Adding or removing the
-.nodeset line, or any solver option, only moved the failure to other samples.
+.nodeset line, or any solver option, only moved the failure to other samples (removing the .nodeset
+lost samples 16 and 27 of seeds 1 to 40 instead).
 
 ## Cause
 
-The kit's cap_cmim is a 55 mOhm resistor from its top plate to the capacitor. With 32 Cin units and
-Cfb on xp, the node is tied by 33 such resistors (600 S in all) to 33 internal nodes that have no
+The kit's cap_cmim puts a 55 mOhm resistor between its top plate and the capacitor. With 32 Cin units
+and Cfb on xp, the node is tied by 33 such resistors (600 S in all) to 33 internal nodes that have no
 other DC path, while its only DC path to the rest of the circuit is the 1e-10 S of the pseudo-resistor.
 Once the solver eliminates the internal nodes, the conductance left at xp is a difference of sums near
 600 S, which rounds at about 1e-13 S in double precision. That is a 0.1 % error on the pseudo-resistor
