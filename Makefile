@@ -7,10 +7,14 @@ CORNER ?= tt
 VIEW ?= extracted
 F ?= 420k
 PYTHON ?= python3
+BENCH ?= offset
+N ?= 10
+JOBS ?= 4
+MC_OUT ?= build/mc/$(BENCH)_$(CORNER)_$(VIEW)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 VIEW_FLAG = $(if $(filter schematic,$(VIEW)),--schematic,)
 
-.PHONY: deps sim ripple budget test signoff layout pex picture check-corner check-view
+.PHONY: deps sim ripple mc check-mc budget test signoff layout pex picture check-corner check-view
 
 deps: build/.deps
 
@@ -54,6 +58,17 @@ build/extracted/core.merged.spice: build/layout/core.gds spice/core.spice toubra
 
 picture: deps build/layout/core.gds
 	$(PYTHON) layout/picture.py build/layout/core.gds doc/core_layout.png
+
+check-mc:
+	@$(PYTHON) -m toubra.montecarlo check '$(BENCH)' '$(CORNER)' '$(N)' '$(VIEW)'
+
+# The counts are printed even when signoff fails, and a lost sample fails the target.
+mc: check-mc deps $(if $(filter extracted,$(VIEW)),pex,)
+	@status=0; \
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(N) $(VIEW_FLAG) \
+	  -j $(JOBS) --out $(MC_OUT) || status=$$?; \
+	$(PYTHON) -m toubra.montecarlo report $(BENCH) $(CORNER) $(N) $(VIEW) $(MC_OUT) || exit 1; \
+	exit $$status
 
 budget: deps
 	$(PYTHON) -m toubra.budget
