@@ -82,6 +82,6 @@ signoff: deps pex
 
 # Crossings that the specification's ranges allow beyond the locked corners, run once outside CI
 .PHONY: crossings
-crossings: deps
+crossings: deps check-view $(if $(filter extracted,$(VIEW)),pex,)
 	signoff sim benches/crossings.toml $(BENCHES) \
-	  --corner ff_hot,ss_hot_high,tt_wcs,tt_bcs --schematic --samples 0 -j 2 --out build/runs/crossings
+	  --corner ff_hot,ss_hot_high,tt_wcs,tt_bcs $(VIEW_FLAG) --samples 0 -j $(JOBS) --out build/runs/crossings

@@ -14,8 +14,11 @@ Cpadp inp 0 2p
 Cpadn inn 0 2p
 
 * CLOCK INVERTER
+* The clock line from the logic carries its wire load. Without it the inverter drove only the clocks
+* block's first gates, and gear stopped with "timestep too small" at node inp on a bench clock edge.
 XCLKP clk clk_src vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
 XCLKN clk clk_src 0 0 sg13_hv_nmos w=2u l=0.45u ng=1
+Cwire_clk clk 0 20f
 
 * SUPPLY SENSE AND REFERENCE
 VSENSE vdd vdd_dut 0
