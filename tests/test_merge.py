@@ -58,3 +58,24 @@ def test_netlist_without_devices_fails():
 
 def test_missing_file_fails(tmp_path):
     assert merge.main([str(tmp_path / "none.spice"), str(tmp_path / "merged.spice")]) == 1
+
+
+def test_resistor_chain_becomes_one_device():
+    """Four segments of 100 um from kout to ctrl; the inner nodes' capacitors go to the nearer end."""
+    text, _ = merge.merge((CASES / "fingers_core.spice").read_text())
+    lines = text.splitlines()
+    resistors = [line for line in lines if " rhigh " in line]
+    assert sorted(resistors) == ["X6 xp vss rhigh l=100u w=0.5u", "X7 kout ctrl vss rhigh l=0.0004 w=5e-07"]
+    assert "C2 kout vss 3f" in lines
+    assert "C3 ctrl vdd 2f" in lines
+    assert "C4 kout ctrl 1f" in lines
+    assert not any("chain_" in line for line in lines)
+
+
+def test_resistor_chain_stops_at_a_device_terminal():
+    """A node that also reaches a transistor is no inner node, so the chain is not joined across it."""
+    source = (CASES / "fingers_core.spice").read_text().replace("X4 folda vbn", "X4 chain_2 vbn")
+    text, _ = merge.merge(source)
+    resistors = sorted(line for line in text.splitlines() if " rhigh " in line)
+    assert len(resistors) == 3
+    assert any(" kout chain_2 " in line or " chain_2 kout " in line for line in resistors)

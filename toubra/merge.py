@@ -5,7 +5,12 @@ nearly doubles the PSP instances of a run. Fingers on the same gate, drain/sourc
 and length become one device whose width, junction areas and perimeters are the sums and whose ng is
 the finger count. One device of the summed area draws the same mismatch sigma as its fingers together.
 A device with every terminal on one net (a dummy) carries no current and no charge, so it is dropped.
-pre_layout is passed through and must agree within a group. Every other line is kept as written.
+pre_layout is passed through and must agree within a group.
+
+A resistor drawn as a chain of rhigh segments becomes one device of the summed length, as in the
+schematic. Its inner nodes carry nothing but the chain, and 33 such nodes of the keeper resistor lost
+the .op of a mismatch sample that the schematic solves. Each inner node's capacitors move to the
+nearer end of the chain, so no capacitance is lost. Every other line is kept as written.
 """
 
 import sys
@@ -43,11 +48,95 @@ def parse_device(line):
     return words[0], nets[:-1], nets[-1].lower(), parameters
 
 
+RESISTOR_MODELS = ("rhigh",)
+
+
+def merge_chains(lines):
+    """Series rhigh segments joined into one device each, and the number of segments joined."""
+    ports, resistors, touches = set(), {}, {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            ports.update(word.lower() for word in words[2:])
+            continue
+        if words[0][0] in "*.+":
+            continue
+        nets = [word.lower() for word in words[1:] if "=" not in word]
+        if words[0][0] in "xX":
+            terminals = nets[:-1]
+            if len(nets) == 4 and nets[-1] in RESISTOR_MODELS:
+                parameters = {key.lower(): parse_value(value) for key, value in
+                              (word.split("=", 1) for word in words[1:] if "=" in word)}
+                if set(parameters) != {"l", "w"}:
+                    raise BenchDataError(f"unexpected parameters in {line!r}")
+                resistors[index] = (words[0], nets[0], nets[1], nets[2], nets[3], parameters)
+        else:
+            terminals = nets[:2]
+        for net in terminals:
+            touches.setdefault(net, set()).add(index)
+
+    def inner(net, key):
+        ends = [i for i in touches.get(net, ()) if i in resistors]
+        others = [i for i in touches.get(net, ()) if i not in resistors and lines[i].split()[0][0] not in "cC"]
+        return (net not in ports and len(ends) == 2 and not others
+                and all(resistors[i][3:5] + (resistors[i][5]["w"],) == key for i in ends))
+
+    used, chains = set(), []
+    for index, (name, first, second, bulk, model, parameters) in resistors.items():
+        if index in used:
+            continue
+        key = (bulk, model, parameters["w"])
+        chain, nodes = [index], [first, second]
+        used.add(index)
+        for side in (0, 1):
+            while True:
+                net = nodes[0] if side == 0 else nodes[-1]
+                if not inner(net, key):
+                    break
+                following = [i for i in touches[net] if i in resistors and i not in used]
+                if not following:
+                    break
+                step = following[0]
+                used.add(step)
+                _, a, b = resistors[step][:3]
+                other = b if a == net else a
+                if side == 0:
+                    chain.insert(0, step)
+                    nodes.insert(0, other)
+                else:
+                    chain.append(step)
+                    nodes.append(other)
+        chains.append((chain, nodes))
+
+    output = list(lines)
+    joined = 0
+    for chain, nodes in chains:
+        if len(chain) < 2:
+            continue
+        joined += len(chain)
+        name, _, _, bulk, model, parameters = resistors[chain[0]]
+        length = sum(resistors[i][5]["l"] for i in chain)
+        output[chain[0]] = f"{name} {nodes[0]} {nodes[-1]} {bulk} {model} l={length:.6g} w={parameters['w']:.6g}"
+        for i in chain[1:]:
+            output[i] = None
+        for position, net in enumerate(nodes[1:-1], start=1):
+            end = nodes[0] if position <= (len(nodes) - 1) / 2 else nodes[-1]
+            for i in touches[net]:
+                if output[i] is not None and output[i].split()[0][0] in "cC":
+                    words = output[i].split()
+                    words[1:3] = [end if word.lower() == net else word for word in words[1:3]]
+                    output[i] = None if words[1].lower() == words[2].lower() else " ".join(words)
+    return [line for line in output if line is not None], joined
+
+
 def merge(text):
     """Merged netlist text and (fingers in, devices out, dummies dropped)."""
     output, groups, order = [], {}, []
     fingers = dummies = 0
-    for line in joined_lines(text):
+    chained, _ = merge_chains(joined_lines(text))
+    for line in chained:
         words = line.split()
         is_mos = words and words[0][0] in "xX" and any(word.lower() in MOS_MODELS for word in words)
         if not is_mos:

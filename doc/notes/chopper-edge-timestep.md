@@ -42,3 +42,9 @@ offset samples at ff_cold still lost their .op, which is a separate failure with
 Cin has since become one plate per side, which this note's trials had left as no fix for the edges.
 With it, none of the 332 chopped and static runs listed in the note on the series resistance of the
 input capacitors stopped at a chopper edge.
+
+The stop came back at the crossings (gain at tt_bcs, start-up at tt_wcs and tt_bcs), each a fraction
+of a nanosecond into a rising edge of the bench clock source while only the bench's clock inverter was
+switching. That inverter drove nothing but the first gates of the clocks block. The harness now puts
+20 fF of wire load on clk, as the clock line from the logic has, and no run has stopped at an edge
+since. The trials are in the note on the crossings.

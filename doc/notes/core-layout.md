@@ -61,11 +61,17 @@ as schematics:
 | gain_db at tt and ss_hot | 30.073 dB, 30.065 dB |
 | offset_uv at tt without mismatch | 0.03 uV |
 
-The build takes about 2 s, DRC 11 s, LVS 2 s and extraction 3 s. One gain run at tt takes 76 s on the
-extracted core, against 47 s on the schematic.
+The build takes about 2 s, DRC 11 s, LVS 2 s and extraction 3 s. One gain run at tt took 76 s on
+Magic's extraction, against 47 s on the schematic, because Magic writes a device for every gate finger.
+`make pex` therefore merges the parallel fingers (toubra.merge, 168 fingers into 55 devices with the
+20 dummies dropped), keeps every capacitor, and the amplifier's configuration simulates that netlist.
+signoff matches it against the schematic like Magic's own. signoff/core.toml simulates Magic's netlist
+unmerged for its gain row and reads its couplings.
 
 ## Schematic
 
 The wire loads were removed from spice/core.spice, since the extraction carries its own. XMT is now
 ng=16, XMSA and XMSB ng=3, and XMQA and XMQB ng=1, as drawn, with every total W and L unchanged. XRK
-stays one device, because LVS merges the drawn segments in series.
+stays one device, because LVS merges the drawn segments in series. The wider sink fingers moved the
+output common mode at .op from 1 mV above vcm to 11 to 13 mV below it, on the schematic and the
+extraction alike, which the .op check's 50 mV still covers.
