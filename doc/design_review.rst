@@ -27,8 +27,10 @@ A finding marked open is not covered yet.
      - critical
      - Net signed coupling of at most 40 aF, xp/xn shielded to vss, no clock crossing them, and a
        script that prints the signed coupling from the extracted netlist.
-     - Open until the core is drawn. The schematic carries no clock-to-xp coupling, so the offset
-       and offset_supply rows on the schematic do not cover it.
+     - The coupling rows of signoff/core.toml on the extracted core: no capacitor between any clock
+       net and xp or xn is extracted (0 aF signed), and the planted layout fault that runs ph1 beside
+       xp reads 3830 aF and fails. The offset and offset_supply rows on the extracted core, and 100
+       offset samples at ff_cold on it (2.97 uV worst, doc/notes/extracted-operating-point.md).
    * - R3
      - Unchopped N cascodes reach xp/xn through the pair's Cgd.
      - major
@@ -124,11 +126,28 @@ way. The rows below follow those findings, and the cases that failed on the way,
    * - B5
      - A zero-loss Monte Carlo on the schematic says nothing about the extracted core.
      - major
-     - `make mc` takes VIEW, and the 100-sample records are made on both views.
-     - doc/notes on the input capacitors' series resistance.
+     - `make mc` takes VIEW, and the 100-sample records are made on both views. The extraction lost
+       one supply sample that the schematic solves, through the keeper resistor's 34 drawn segments,
+       which the merged netlist now joins into one device.
+     - 100 offset samples at ff_cold on each view and 30 supply samples at ff_cold on the extracted
+       core, none lost (doc/notes/input-capacitor-series-resistance.md,
+       doc/notes/extracted-operating-point.md).
+   * - L1
+     - Two ff_cold offset samples lost their .op in every run.
+     - major
+     - The kit's 55 mOhm series resistor in each of the 33 cap_cmim units on xp left the .op
+       unresolved next to the pseudo-resistor. Each Cin is now one 8 pF plate.
+     - The offset, offset_supply and ripple rows with all 30 samples, and the 100-sample records.
    * - L2
      - The supply bench stepped vdd inside one run, while the xp/xn common mode settles through
        about 10 GOhm x 9 pF.
      - major
      - Each supply is one run from its own .op (alterparam and reset in one deck).
      - The offset_supply row, and doc/notes/supply-steady-state.md.
+   * - L3
+     - With the bridge supply ramped 200 us after vdd, Cin lifts xp/xn to about 2.4 V and the output
+       recovers only through the pseudo-resistors.
+     - minor
+     - None in the circuit. The design assumes that the bridge excitation ramps with vdd, which the
+       datasheet must state with the measured recovery time.
+     - Not covered yet. doc/notes/late-bridge-supply.md records the run at tt.

@@ -10,7 +10,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from .data import BenchDataError
+from .data import BenchDataError, print_figures
 
 CLOCK_SIGNS = {"ph1": 1, "ph2b": 1, "ph2": -1, "ph1b": -1}
 FEEDBACK_PAIRS = (("xp", "fp"), ("xn", "fn"), ("xp", "fn"), ("xn", "fp"))
@@ -69,14 +69,7 @@ def main(argv=None):
     if len(argv) != 1:
         print("usage: python3 -m toubra.coupling NETLIST", file=sys.stderr)
         return 2
-    try:
-        figures = couplings(argv[0])
-    except BenchDataError as error:
-        print(f"coupling: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("coupling", lambda: couplings(argv[0]))
 
 
 if __name__ == "__main__":

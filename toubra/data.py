@@ -1,5 +1,6 @@
 """Readers for the tables and key-value files that the benches write."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -57,3 +58,15 @@ def read_values(path, names):
     if not all(np.isfinite(found[name]) for name in names):
         raise BenchDataError(f"{path}: value is not finite")
     return found
+
+
+def print_figures(label, compute):
+    """Print each figure as 'name = value' for signoff, or the error; the exit status to return."""
+    try:
+        figures = compute()
+    except BenchDataError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .data import BenchDataError, read_table, read_values
+from .data import BenchDataError, print_figures, read_table, read_values
 
 CM_LIMIT = 0.05  # output common mode against vcm at .op, V
 
@@ -276,14 +276,7 @@ def main(argv=None):
         print(f"usage: python3 -m toubra.post {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
         return 2
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = BENCHES[argv[0]](folder)
-    except BenchDataError as error:
-        print(f"{argv[0]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(argv[0], lambda: BENCHES[argv[0]](folder))
 
 
 if __name__ == "__main__":

@@ -22,6 +22,9 @@ offset and 1/f noise therefore leave at the chop frequency and its odd harmonics
  iref --> [bias: mirrors, cascode bias, vcm]
 ```
 
+The core (CHin, CHfb, the OTA with CHout, the SC CMFB and its keeper) is drawn and signed off from its
+extraction. Cin, Cfb and the pseudo-resistors (the network), the clocks and the bias stay schematics.
+
 ## Pins
 
 | Pin | Use |
@@ -34,13 +37,20 @@ offset and 1/f noise therefore leave at the chop frequency and its odd harmonics
 
 ## Blocks
 
-| Block | File | Contents |
-|---|---|---|
-| toubra | spice/toubra.spice | top level |
-| core | spice/core.spice | OTA, output chopper (N and P quads), input and feedback choppers, SC CMFB and keeper |
-| network | spice/network.spice | 2 x Cin, 2 x Cfb, biased pseudo-resistors, estimated wire loads |
-| clocks | spice/clocks.spice | non-overlapping clock driver |
-| bias | spice/bias.spice | mirrors from iref, wide-swing cascode bias, vcm divider, decoupling |
+| Block | File | View signed off | Contents |
+|---|---|---|---|
+| toubra | spice/toubra.spice | | top level, includes the four blocks |
+| core | spice/core.spice, layout/core.tcl | extracted layout (C only) | OTA, output chopper (N and P quads), input and feedback choppers, SC CMFB and keeper |
+| network | spice/network.spice | schematic | 2 x Cin, 2 x Cfb, biased pseudo-resistors, estimated wire loads |
+| clocks | spice/clocks.spice | schematic | non-overlapping clock driver |
+| bias | spice/bias.spice | schematic | mirrors from iref, wide-swing cascode bias, vcm divider, decoupling |
+
+The core is drawn by one Magic script from the kit's generators, with the input pair in a
+common-centroid ABBA/BAAB array with dummies, the sinks and P sources interdigitated, every other row
+mirrored about one axis, and xp/xn and fp/fn shielded by vss on both sides. doc/notes/core-layout.md
+describes the floorplan, and doc/core_layout.png shows it (`make picture`). `make pex` extracts it and
+merges the parallel gate fingers and the keeper resistor's drawn segments, and that netlist is what the
+amplifier's configuration simulates.
 
 Where the design departs from the plan:
 
@@ -50,49 +60,67 @@ Where the design departs from the plan:
   bench can open the CM loop there.
 - The pseudo-resistors are gate-biased from a 9.3 nA replica and stay between 7 and 16 GOhm over
   process and temperature. The network takes vbn for that replica.
+- Each Cin is one 8 pF cap_cmim plate, not 32 unit cells. The kit puts a 55 mOhm resistor in every
+  cap_cmim, and 33 of them on xp left its .op unresolved next to the pseudo-resistor, which lost
+  mismatch samples (doc/notes/input-capacitor-series-resistance.md). The ratio stays 32.004.
 
 The design review's findings and where each is covered are in doc/design_review.rst. Design failures
 met on the way, with their causes and fixes, are in doc/notes.
 
 ## Results
 
-All figures below come from one `signoff run signoff/toubra.toml` on the schematic (no layout is
-drawn yet), with the kit's hv MOS models and wcs/bcs passives as the corners set them. Mismatch rows
-ran 10 fixed-seed samples at tt, ss_hot and ff_cold. Noise is an estimate from .noise with the
-choppers static.
+Every figure below comes from one `make signoff` (`signoff run` of signoff/toubra.toml and then
+signoff/core.toml) on the extracted core, with the bias, clocks and network as schematics and the
+kit's hv MOS models and wcs/bcs passives as the corners set them. signoff labels these rows "on the
+schematic" because three of the four blocks are schematics; each run's cells.spice holds the core's
+merged extraction. Mismatch rows ran 10 fixed-seed samples at tt, ss_hot and ff_cold, none lost.
+Noise is an estimate from .noise with the choppers static.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt (chopped gain, -2 to +2 mV/V) | 29.1 to 31.1 dB | 30.08 dB | tt | met |
+| function_tt (chopped gain, -2 to +2 mV/V) | 29.1 to 31.1 dB | 30.07 dB | tt | met |
 | function (the same, every corner) | 29.1 to 31.1 dB | 30.07 dB | ss_hot | met |
 | gain | 29.8 to 30.4 dB | 30.07 dB | ss_hot | met |
-| bandwidth | at least 120 kHz | 538 kHz | ss_hot | met |
-| offset | at most 50 uV | 3.15 uV over 28 of 30 samples | ss_hot sample 10 | pending: 2 samples stop in the .op |
-| offset_supply | at most 10 uV | 0.11 uV | ss_hot sample 10 | met |
-| ripple | at most 20 uV | 0.070 uV | tt sample 5 | met |
-| noise | at most 35 nV/rtHz | 21.2 nV/rtHz | ss_hot | met |
+| bandwidth | at least 120 kHz | 504 kHz | ss_hot | met |
+| offset | at most 50 uV | 2.20 uV | tt sample 1 | met |
+| offset_supply | at most 10 uV | 0.047 uV | ss_hot sample 3 | met |
+| ripple | at most 20 uV | 0.042 uV | ff_cold sample 5 | met |
+| noise | at most 35 nV/rtHz | 21.3 nV/rtHz | ss_hot | met |
 | power | at most 600 uW | 351 uW | tt | met |
 | ota_gain | at least 70 dB | 103 dB | ss_hot | met |
-| stability_dm | at least 60 deg | 87.9 deg | ff_cold | met |
+| stability_dm | at least 60 deg | 87.7 deg | ff_cold | met |
 | stability_cm | at least 45 deg | 81.3 deg | ff_cold | met |
 | startup | at most 1000 us | 105 us | every corner | met |
 | model | -0.2 to 0.2 dB | not measured | | pending: model not built |
-| noise_stretch (stretch) | at most 25 nV/rtHz | 21.2 nV/rtHz | ss_hot | met |
-| ripple_stretch (stretch) | at most 5 uV | 0.070 uV | tt sample 5 | met |
-| output_ripple (reported) | none | 3.96 mV | tt | reported |
+| noise_stretch (stretch) | at most 25 nV/rtHz | 21.3 nV/rtHz | ss_hot | met |
+| ripple_stretch (stretch) | at most 5 uV | 0.042 uV | ff_cold sample 5 | met |
+| output_ripple (reported) | none | 0.16 mV | ss_hot | reported |
 
-The planted fault (the feedback chopper's phases swapped) is caught by function_tt. The parts not
-built yet, and the offset row's two lost samples, are listed in signoff/pending. The schematic carries
-no clock coupling onto xp/xn, so the offset, offset_supply and ripple figures do not yet include the
-layout term that the plan budgets at 9 uV.
+The core's own configuration passes DRC with zero errors and LVS, and holds these rows on the
+extracted core:
+
+| Row | Limit | Figure |
+|---|---|---|
+| ota_gain (ss_hot, schematic bias and network around it) | at least 70 dB | 103 dB |
+| clock_coupling (ph1 and ph2b positive, ph2 and ph1b negative, xp minus xn) | at most 40 aF | 0 aF, no such capacitor extracted |
+| coupling_xp_fp, coupling_xn_fn | at most 2 fF | 0.011 fF, 0.024 fF |
+| coupling_xp_fn, coupling_xn_fp | at most 2 fF | 0.0015 fF, 0.014 fF |
+
+The planted circuit fault (fp and fn swapped where the top level connects the network) is caught by
+function_tt, and the planted layout fault (ph1 routed beside xp in the shield's column) by
+clock_coupling at 3830 aF. 100 offset samples at ff_cold on the extracted core read at most 2.97 uV
+and 30 supply samples at most 0.036 uV, none lost (doc/notes/extracted-operating-point.md). The
+corner crossings outside the locked corners are in doc/notes/crossings.md. The parts not built yet are
+listed in signoff/pending.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine of this project. Both install the Python packages
-they need (numpy, scipy, matplotlib, pytest) from PyPI.
+they need (numpy, scipy, matplotlib, pytest, klayout) from PyPI.
 
-- `make sim CORNER=tt` runs every bench at one corner through `signoff sim` (tt, ss_hot, ss_cold or
-  ff_cold). It is the main job.
+- `make sim CORNER=tt` builds the core's layout and extraction and runs every bench at one corner
+  through `signoff sim` (tt, ss_hot, ss_cold or ff_cold) on the extracted core. It is the main job.
+  `VIEW=schematic` runs the same benches on the schematic core.
 - `make test` runs the tests of the measurement code (`python3 -m pytest -q tests`), which is the
   test command that CI calls.
 
@@ -100,17 +128,26 @@ Other targets:
 
 | Target | Does |
 |---|---|
-| `make ripple F=420k` | the ripple bench at another ripple frequency, at CORNER |
+| `make layout` | build/layout/core.gds from layout/core.tcl (Magic), with the rhigh layers added |
+| `make pex` | `signoff extract` of the core, then its parallel fingers merged into build/extracted/core.merged.spice |
+| `make ripple F=420k` | the ripple bench at another ripple frequency, at CORNER and VIEW |
+| `make mc BENCH=offset CORNER=ff_cold N=100 VIEW=extracted` | N fixed-seed mismatch samples of offset, supply or ripple; prints the worst figure, its sample and the lost runs, and fails on a lost run |
+| `make crossings` | every bench at the corner crossings outside the locked corners (benches/crossings.toml) |
+| `make picture` | doc/core_layout.png from the GDS |
 | `make budget` | the error budget beside the latest measured figures, referred to a 2 mV/V bridge |
-| `make signoff` | the whole `signoff run` |
+| `make signoff` | the whole `signoff run` of both configurations |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the project's machines. It runs the
-benches in benches/ at every corner and mismatch sample of signoff/toubra.limits.toml and holds each
-figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list signoff/pending, which also lists every part
-of the specification that is not built yet.
+The project needs `signoff`, the sign-off command installed on the project's machines. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list signoff/pending, which also lists every part of the specification that is not
+built yet.
 
-CI (.ci/run) installs what it uses, runs the tests and then `signoff run` on every configuration in
-signoff/.
+| Configuration | Kind | Judges |
+|---|---|---|
+| signoff/toubra.toml | models | every locked row of signoff/toubra.limits.toml at every corner and mismatch sample, on the extracted core with the other blocks as schematics, and the planted circuit fault |
+| signoff/core.toml | analog | the core's DRC and LVS, the OTA gain at ss_hot on the extracted core, the clock and xp/fp couplings, and the planted layout fault |
+
+CI (.ci/run) installs what it uses, runs the tests, builds the layout and its extraction, and then
+runs `signoff run` on every configuration in signoff/.

@@ -1,26 +1,36 @@
 # CPU time
 
-The figures come from the last whole `signoff run signoff/toubra.toml` on this machine (8 cores, all
-of them busy), read as the time from each run's deck to its log. Every ngspice run uses one thread,
-so a run's wall time is close to its CPU time.
+The figures come from the last `make signoff` on this machine (8 cores, all of them busy), with the
+core simulated from its merged extraction, read as the time from each run's deck to its log. Every
+ngspice run uses one thread, so a run's wall time is close to its CPU time.
 
-| Bench | One run at tt | Runs in the sign-off | Total |
+| Bench | One run | Runs in the sign-off | Total |
 |---|---|---|---|
-| gain | 47 s | 4 corners | 175 s |
-| bandwidth | 11 s | 4 corners | 44 s |
-| offset | 31 s (mean of the samples) | 30 samples | 933 s |
-| supply | 45 s (mean of the samples) | 30 samples | 1351 s |
-| ripple | 69 s (mean of the samples) | 30 samples | 2064 s |
-| noise | 8 s | 4 corners | 32 s |
-| power | 21 s | tt | 21 s |
-| ota | 11 s | ss_hot | 11 s |
-| loop | 20 s | 4 corners | 95 s |
-| startup | 53 s | 4 corners | 208 s |
+| gain | 40 s | 4 corners | 160 s |
+| bandwidth | 9 s | 4 corners | 35 s |
+| offset | 31 s (mean of the samples) | 30 samples | 917 s |
+| supply | 56 s (mean of the samples, two runs each) | 30 samples | 1673 s |
+| ripple | 64 s (mean of the samples) | 30 samples | 1923 s |
+| noise | 8 s | 4 corners | 31 s |
+| power | 18 s | tt | 18 s |
+| ota | 6 s | ss_hot | 6 s |
+| loop | 18 s | 4 corners | 72 s |
+| startup | 36 s | 4 corners | 145 s |
 
-A clean-clone run of .ci/run spent 528 s on the spec check and 37 s on the planted fault.
+signoff/toubra.toml took 651 s for its rows and 46 s for the planted fault, and signoff/core.toml
+about 30 s for DRC, LVS, extraction, its rows and its fault. The whole `make signoff` took 11 min 55 s
+of wall time and 84 min of CPU time. `make layout` takes about 2 s, the kit's DRC 7 to 11 s, LVS 2 s,
+and `make pex` 3 to 4 s.
 
-One ripple sample at ss_hot took 64 s (sample 1) and 60 s (sample 10). The whole sign-off run took
-11 min 47 s of wall time and 83 min of CPU time, and the planted fault added 56 s. On 8 cores CI stays
-well under 40 minutes. On a 2-core machine the same run needs about 42 minutes, and the ripple bench is
-the cost: its 20 ns maximum step (for the 420 kHz ripple) and 10 chop periods make it 40 % of the CPU
-time.
+## Extraction and CI time
+
+Magic writes a device for every gate finger, 206 devices for the core's 66. Simulated as it is, one
+gain run at tt took 76 s against 47 s on the schematic. `make pex` merges the parallel fingers (168 into 55
+devices, the 20 dummies dropped) and joins the keeper resistor's 34 drawn segments, so the amplifier
+is again near the schematic's size: 83 min of CPU for the rows, against 83 min on the schematic
+before the core was drawn. The supply bench's second operating point is paid by stopping its 3.2 V
+run before the imbalance step.
+
+On a 2-core machine the same `make signoff` needs about 45 minutes, well inside the 120 that CI has,
+and the whole of .ci/run stays near 90 CPU-minutes. The ripple bench remains the largest cost (39 %),
+because its 20 ns maximum step for the 420 kHz ripple holds over all 10 chop periods.
