@@ -20,6 +20,7 @@ from .coupling import parse_value
 from .data import BenchDataError
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+RESISTOR_MODELS = ("rhigh",)
 SUMMED = ("w", "ad", "as", "pd", "ps")
 KNOWN = set(SUMMED) | {"l", "ng"}
 PASSED = ("pre_layout",)
@@ -46,9 +47,6 @@ def parse_device(line):
                 raise BenchDataError(f"unexpected parameter {key!r} in {line!r}")
             parameters[key.lower()] = parse_value(value)
     return words[0], nets[:-1], nets[-1].lower(), parameters
-
-
-RESISTOR_MODELS = ("rhigh",)
 
 
 def merge_chains(lines):
