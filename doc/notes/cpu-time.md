@@ -34,3 +34,6 @@ run before the imbalance step.
 On a 2-core machine the same `make signoff` needs about 45 minutes, well inside the 120 that CI has,
 and the whole of .ci/run stays near 90 CPU-minutes. The ripple bench remains the largest cost (39 %),
 because its 20 ns maximum step for the 420 kHz ripple holds over all 10 chop periods.
+
+A clean-clone `.ci/run` (empty HOME, CI=true, 8 cores) took 12 min 29 s of wall time and 88 min of
+CPU time: the tests, `make layout pex`, signoff/core.toml and signoff/toubra.toml with its fault.
