@@ -61,6 +61,10 @@ as schematics:
 | gain_db at tt and ss_hot | 30.073 dB, 30.065 dB |
 | offset_uv at tt without mismatch | 0.03 uV |
 
+On Magic's netlist as extracted, with Cin still 32 unit cells, sample 3 of the ten offset samples at tt
+found no operating point. With the single-plate Cin and the merged netlist every sample has run since
+(note on the operating point of the extracted core).
+
 The build takes about 2 s, DRC 11 s, LVS 2 s and extraction 3 s. One gain run at tt took 76 s on
 Magic's extraction, against 47 s on the schematic, because Magic writes a device for every gate finger.
 `make pex` therefore merges the parallel fingers (toubra.merge, 168 fingers into 55 devices with the
