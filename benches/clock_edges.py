@@ -1,35 +1,61 @@
-"""Write clock.inc, the bench clock as a PWL with every edge listed."""
+"""Write the bench clocks as PWL sources with every edge listed.
+
+clock.inc runs 700 us at 50 % duty, clock_long.inc runs 4 ms for the slow recovery benches, and
+clock_duty.inc places each falling edge at {duty} of the period, a parameter of the deck.
+"""
 
 from pathlib import Path
 
 START_US = 5
-HALF_PERIOD_US = 25
+PERIOD_US = 50
 EDGE_NS = 1
 STOP_US = 700
+LONG_STOP_US = 4000
+HEADER = [
+    "* The edges are listed one by one because the breakpoints that ngspice computes for a PULSE",
+    "* source made gear stop with 'timestep too small' at chopper edges.",
+]
 
 
-def edges():
+def microseconds(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def edges(stop_us, duty=None):
+    """PWL points from 0 V, rising at START_US + k PERIOD_US and falling half a period (or duty) later."""
+    edge = EDGE_NS / 1000
     points = ["0 0"]
-    level = ("0", "{vdd}")
-    time = START_US
-    while time < STOP_US:
-        low, high = level
-        points.append(f"+ {time}u {low} {time + EDGE_NS / 1000:g}u {high}")
-        level = (high, low)
-        time += HALF_PERIOD_US
+    period = 0
+    while START_US + period * PERIOD_US < stop_us:
+        rise = START_US + period * PERIOD_US
+        points.append(f"+ {rise}u 0 {microseconds(rise + edge)}u {{vdd}}")
+        if duty is None:
+            fall = rise + PERIOD_US / 2
+            if fall < stop_us:
+                points.append(f"+ {microseconds(fall)}u {{vdd}} {microseconds(fall + edge)}u 0")
+        else:
+            points.append(f"+ {{{rise}u+{duty}*{PERIOD_US}u}} {{vdd}} {{{microseconds(rise + edge)}u+{duty}*{PERIOD_US}u}} 0")
+        period += 1
     return points
 
 
+def source(points):
+    return ["VCLK clk_src 0 PWL(" + points[0], *points[1:], "+ )"]
+
+
 def main():
-    lines = [
-        "* Written by benches/clock_edges.py. 20 kHz, 1 ns edges, first rising edge at 5 us.",
-        "* The edges are listed one by one because the breakpoints that ngspice computes for a PULSE",
-        "* source made gear stop with 'timestep too small' at chopper edges.",
-        "VCLK clk_src 0 PWL(" + edges()[0],
-        *edges()[1:],
-        "+ )",
-    ]
-    Path(__file__).with_name("clock.inc").write_text("\n".join(lines) + "\n")
+    folder = Path(__file__).parent
+    files = {
+        "clock.inc": ([f"* Written by benches/clock_edges.py. 20 kHz, 1 ns edges, first rising edge at {START_US} us."],
+                      edges(STOP_US)),
+        "clock_long.inc": ([f"* Written by benches/clock_edges.py. 20 kHz, 1 ns edges, first rising edge at {START_US} us,"
+                            f" edges to {LONG_STOP_US} us."], edges(LONG_STOP_US)),
+        "clock_duty.inc": ([f"* Written by benches/clock_edges.py. 20 kHz, 1 ns edges, first rising edge at {START_US} us,",
+                            "* high for the fraction duty of each period (a parameter of the deck)."],
+                           edges(STOP_US, "duty")),
+    }
+    for name, (title, points) in files.items():
+        (folder / name).write_text("\n".join(title + HEADER + source(points)) + "\n")
 
 
 if __name__ == "__main__":
