@@ -25,5 +25,10 @@ setplot noise1
 * VIMB carries twice the EMF, so the EMF-referred density is half of inoise
 let inoise = inoise_spectrum/2
 wrdata noise.dat inoise
+
+* TERMS AT 20 KHZ
+* With a summary interval the noise plot holds every generator's output density (V/rtHz).
+noise v(outp,outn) VIMB dec 1 20k 20k 1
+print all > noise_terms.txt
 .endc
 .end

@@ -268,7 +268,10 @@ def test_noise_at_20_khz(tmp_path):
     write_op(tmp_path)
     frequency = np.logspace(3, 5, 41)
     write_table(tmp_path / "noise.dat", {"frequency": frequency, "inoise": 1e-8 * np.sqrt(1 + 20e3 / frequency)})
-    assert post.noise(tmp_path)["noise_nv"] == pytest.approx(10 * np.sqrt(2), rel=1e-3)
+    write_noise_terms(tmp_path, NOISE_CASE)
+    figures = post.noise(tmp_path)
+    assert figures["noise_nv"] == pytest.approx(10 * np.sqrt(2), rel=1e-3)
+    assert figures["noise_bridge_nv"] == pytest.approx(2 * 3e-8 / 32 * 1e9, rel=1e-6)
 
 
 def test_noise_missing_fails(tmp_path):
@@ -278,3 +281,60 @@ def test_noise_missing_fails(tmp_path):
 
 def test_unknown_bench_is_refused():
     assert post.main(["nokit"]) == 2
+
+
+# NOISE TERMS
+
+def write_noise_terms(folder, densities, gain=16.0, frequency=20e3):
+    """Output densities by generator path; the EMF-referred total follows from gain (output over VIMB)."""
+    shutil.copy(post.SCHEMATIC, folder / "cells.spice")
+    total = np.sqrt(sum(value ** 2 for value in densities.values()))
+    lines = [f"frequency = {frequency:.10e}", f"inoise_spectrum = {total / gain:.10e}",
+             f"onoise_spectrum = {total:.10e}"]
+    for name, value in densities.items():
+        lines += [f"onoise_{name} = {value:.10e}", f"onoise_{name}_thermal = {value:.10e}",
+                  f"onoise_{name}_flicker = 0.0000000000e+00"]
+    (folder / "noise_terms.txt").write_text("\n".join(lines) + "\n")
+
+
+NOISE_CASE = {"rarm1": 3e-8, "rarm2": 3e-8, "rarm3": 3e-8, "rarm4": 3e-8,
+              "n.xdut.xcore.xm1a1.nsg13_hv_pmos": 2e-7, "n.xdut.xcore.xm1b3.nsg13_hv_pmos": 2e-7,
+              "n.xdut.xcore.xmsa.nsg13_hv_nmos": 1e-7, "n.xdut.xcore.xmin2.nsg13_hv_nmos": 4e-8,
+              "n.xdut.xnetwork.xpseudo_xp_outer.nsg13_hv_pmos": 2e-8, "r.xcadcp.r1": 1e-9}
+
+
+def test_noise_terms_group_and_refer_to_the_emf(tmp_path):
+    write_noise_terms(tmp_path, NOISE_CASE)
+    figures = post.noise_terms(tmp_path)
+    # output over VIMB is 16 and VIMB carries twice the EMF, so an output density d reads d / 32
+    assert figures["noise_bridge_nv"] == pytest.approx(2 * 3e-8 / 32 * 1e9, rel=1e-6)
+    assert figures["noise_pair_nv"] == pytest.approx(np.sqrt(2) * 2e-7 / 32 * 1e9, rel=1e-6)
+    assert figures["noise_sinks_sources_nv"] == pytest.approx(1e-7 / 32 * 1e9, rel=1e-6)
+    assert figures["noise_switches_nv"] == pytest.approx(4e-8 / 32 * 1e9, rel=1e-6)
+    assert figures["noise_network_nv"] == pytest.approx(2e-8 / 32 * 1e9, rel=1e-6)
+    assert figures["noise_other_nv"] == pytest.approx(1e-9 / 32 * 1e9, rel=1e-6)
+    assert figures["noise_cascodes_nv"] == 0.0
+
+
+def test_noise_terms_that_miss_the_total_fail(tmp_path):
+    write_noise_terms(tmp_path, NOISE_CASE)
+    text = (tmp_path / "noise_terms.txt").read_text()
+    (tmp_path / "noise_terms.txt").write_text(text.replace("onoise_n.xdut.xcore.xm1a1", "skipped_n.xdut.xcore.xm1a1"))
+    with pytest.raises(BenchDataError):
+        post.noise_terms(tmp_path)
+
+
+def test_noise_terms_at_another_frequency_fail(tmp_path):
+    write_noise_terms(tmp_path, NOISE_CASE, frequency=1e3)
+    with pytest.raises(BenchDataError):
+        post.noise_terms(tmp_path)
+
+
+def test_noise_terms_garbled_or_missing_fail(tmp_path):
+    with pytest.raises(BenchDataError):
+        post.noise_terms(tmp_path)
+    write_noise_terms(tmp_path, NOISE_CASE)
+    with (tmp_path / "noise_terms.txt").open("a") as handle:
+        handle.write("onoise_rarm9 = lots\n")
+    with pytest.raises(BenchDataError):
+        post.noise_terms(tmp_path)

@@ -4,6 +4,7 @@ Run as `python3 -m toubra.post BENCH [FOLDER]`, FOLDER defaulting to $SIGNOFF_DI
 printed as `name = value`; anything missing or unsettled raises, so the run fails.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -248,10 +249,90 @@ def ota(folder):
     return figures
 
 
+NOISE_ROLES = {
+    "pair": ("xm1a1", "xm1a2", "xm1a3", "xm1a4", "xm1b1", "xm1b2", "xm1b3", "xm1b4"),
+    "sinks_sources": ("xmt", "xmsa", "xmsb", "xmqa", "xmqb", "xmpsa", "xmpsb"),
+    "cascodes": ("xmca", "xmcb", "xmnca", "xmncb", "xmpca", "xmpcb"),
+    "switches": ("xmin1", "xmip1", "xmin2", "xmip2", "xmin3", "xmip3", "xmin4", "xmip4",
+                 "xmfn1", "xmfp1", "xmfn2", "xmfp2", "xmfn3", "xmfp3", "xmfn4", "xmfp4",
+                 "xmnq1", "xmnq2", "xmnq3", "xmnq4", "xmpq1", "xmpq2", "xmpq3", "xmpq4",
+                 "xms1", "xms2", "xms3", "xms4", "xms5", "xms6", "xms7", "xms8"),
+    "keeper": ("xmkt1", "xmkt2", "xmk1", "xmk2", "xmkp1", "xmkr1", "xmkp2", "xmkr2"),
+}
+NOISE_TERMS = ("bridge", "pair", "sinks_sources", "switches", "cascodes", "keeper", "network", "bias", "other")
+
+
+def core_roles(run_netlist, schematic=SCHEMATIC):
+    """Each MOS of the run's core with its role, found by terminal nets and model as for the .op check."""
+    wanted = subcircuit_devices(schematic, "core")
+    present = subcircuit_devices(run_netlist, "core")
+    roles = {}
+    for role, devices in NOISE_ROLES.items():
+        for device in devices:
+            if device not in wanted:
+                raise BenchDataError(f"{schematic}: no device {device}")
+            drain, gate, source, _, model = wanted[device]
+            for name, (d, g, s, _, m) in present.items():
+                if g == gate and m == model and {d, s} == {drain, source}:
+                    roles[name] = role
+    return roles
+
+
+def noise_terms(folder):
+    """Input-referred density of each group of generators at 20 kHz, in nV/rtHz of bridge EMF."""
+    path = folder / "noise_terms.txt"
+    values = {}
+    if path.is_file():
+        for line in path.read_text().splitlines():
+            if "=" not in line:
+                continue
+            name, value = (part.strip() for part in line.split("=", 1))
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise BenchDataError(f"{path}: unparsed line {line!r}") from None
+    for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if name not in values:
+            raise BenchDataError(f"{path}: no {name}")
+    if abs(values["frequency"] - 20e3) > 1.0:
+        raise BenchDataError(f"{path}: terms at {values['frequency']:g} Hz, not 20 kHz")
+
+    generators = [name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"]
+    devices = [name for name in generators if any(other.startswith(name + "_") for other in generators)]
+    if not devices:
+        raise BenchDataError(f"{path}: no device densities")
+    roles = core_roles(folder / "cells.spice")
+    squares = dict.fromkeys(NOISE_TERMS, 0.0)
+    for name in devices:
+        parts = name[len("onoise_"):].split(".")
+        if parts[0].startswith("rarm"):
+            term = "bridge"
+        elif parts[1:3] == ["xdut", "xcore"] and len(parts) > 3:
+            term = roles.get(parts[3], "other")
+        elif parts[1:3] == ["xdut", "xnetwork"]:
+            term = "network"
+        elif parts[1:3] == ["xdut", "xbias"]:
+            term = "bias"
+        else:
+            term = "other"
+        squares[term] += values[name] ** 2
+
+    # VIMB carries twice the EMF
+    scale = values["inoise_spectrum"] / values["onoise_spectrum"] / 2
+    total = math.sqrt(sum(squares.values())) * scale
+    spot = values["inoise_spectrum"] / 2
+    if abs(total - spot) > 0.02 * spot:
+        raise BenchDataError(f"{path}: the terms add to {total * 1e9:.2f} nV/rtHz, the total is {spot * 1e9:.2f}")
+    figures = {f"noise_{term}_nv": math.sqrt(square) * scale * 1e9 for term, square in squares.items()}
+    figures["noise_terms_nv"] = total * 1e9
+    return figures
+
+
 def noise(folder):
     figures = check_operating_point(folder)
     table = read_table(folder / "noise.dat", ["frequency", "inoise"])
     figures["noise_nv"] = measure.interpolate_log(table["frequency"], table["inoise"], 20e3) * 1e9
+    figures.update(noise_terms(folder))
     return figures
 
 
