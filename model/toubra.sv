@@ -1,0 +1,79 @@
+// Real-number model of the TOUBRA chopper amplifier with a one-pole OTA.
+module toubra (
+  input  int   step,                  // every change advances the state by h
+  input  real  h,                     // s
+  input  logic ph1,
+  input  logic ph2,
+  input  real  emf,                   // bridge EMF, V
+  input  real  ripple,                // supply ripple at the middle of the step, V
+  input  real  ripple_quadrature,     // the same ripple 90 deg ahead, V
+
+  input  real  a0,
+  input  real  pole_hz,
+  input  real  vos_v,
+  input  real  cin_f,
+  input  real  cfb_f,
+  input  real  cp_f,
+  input  real  charge_offset_v,
+  input  real  ripple_x_gain,
+  input  real  ripple_x_phase_deg,
+  input  real  ripple_out_gain,
+  input  real  ripple_out_phase_deg,
+
+  output real  vout,                  // differential output at the end of the step, V
+  output real  vout_mean              // mean of vout over the step, V
+);
+
+  localparam real PI = 3.14159265358979323846;
+
+  real m = -1.0;                      // input and feedback choppers, held through a gap
+  real mo = 0.0;                      // output chopper, 0 in a gap
+  real a = 0.0;                       // chopped input at the Cin plates
+  real x;
+  real vrx;
+  real vro;
+  real ctotal;
+  real pole;
+  real slope;
+  real rate;
+  real settled;
+
+  initial begin
+    vout = 0.0;
+    vout_mean = 0.0;
+  end
+
+  function automatic real shifted(input real gain, input real phase_deg);
+    real phase = phase_deg * PI / 180.0;
+    return gain * (ripple * $cos(phase) + ripple_quadrature * $sin(phase));
+  endfunction
+
+  always @(step) begin
+    // CHOPPERS
+    if (ph1 || ph2) begin
+      m = ph1 ? 1.0 : -1.0;
+      a = m * (emf + charge_offset_v);
+    end
+    mo = (ph1 || ph2) ? m : 0.0;
+
+    // SUPPLY RIPPLE
+    vrx = shifted(ripple_x_gain, ripple_x_phase_deg);
+    vro = shifted(ripple_out_gain, ripple_out_phase_deg);
+
+    // CAPACITOR NETWORK
+    // In a gap the feedback chopper is open, but x does not reach vout then because mo is 0.
+    ctotal = cin_f + cfb_f + cp_f;
+    x = (cin_f * a - cfb_f * m * vout) / ctotal;
+
+    // OTA
+    // With a large a0 the loop is far faster than the step, which forward Euler cannot follow. The equation is
+    // linear in vout over a step with the inputs held, so it is solved exactly at the closed-loop rate.
+    pole = 2.0 * PI * pole_hz;
+    slope = pole * (a0 * (mo * (x + vos_v + vrx) + vro) - vout);
+    rate = pole * (1.0 + a0 * mo * m * cfb_f / ctotal);
+    settled = 1.0 - $exp(-rate * h);
+    vout_mean = vout + slope * (rate * h - settled) / (rate * rate * h);
+    vout = vout + slope * settled / rate;
+  end
+
+endmodule
