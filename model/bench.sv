@@ -148,6 +148,7 @@ module bench;
     $fwrite(table_file, "period start vout emf\n");
     wave_file = 0;
     if (wave_count > 0) begin
+      if (wave_points < 1) $fatal(1, "%s: wave_points must be positive", run_path);
       if (!$value$plusargs("wave=%s", wave_path)) $fatal(1, "no +wave=FILE");
       wave_file = $fopen(wave_path, "w");
       if (wave_file == 0) $fatal(1, "%s: cannot write", wave_path);
@@ -172,7 +173,8 @@ module bench;
         while (boundary[segment] - local_time > 1e-6 * dt_s) begin
           h = (boundary[segment] - local_time < dt_s) ? boundary[segment] - local_time : dt_s;
 
-          // The ripple is sampled at the middle of the step to avoid a half-step delay.
+          // The ripple is sampled at the middle of the step to avoid a half-step delay. Its phase counts from the
+          // start of period 0, as in benches/ripple.sp.
           if (k >= ripple_start && k < ripple_stop) begin
             now = start + local_time + 0.5 * h;
             phase = 2.0 * PI * ripple_hz * now + ripple_phase_deg * PI / 180.0;

@@ -26,9 +26,9 @@ module toubra (
 
   localparam real PI = 3.14159265358979323846;
 
-  real m = -1.0;                      // input and feedback choppers, held through a gap
-  real mo = 0.0;                      // output chopper, 0 in a gap
-  real a = 0.0;                       // chopped input at the Cin plates
+  real m;                             // input and feedback choppers, held through a gap
+  real mo;                            // output chopper, 0 in a gap
+  real a;                             // chopped input at the Cin plates
   real x;
   real vrx;
   real vro;
@@ -39,6 +39,9 @@ module toubra (
   real settled;
 
   initial begin
+    m = -1.0;
+    mo = 0.0;
+    a = 0.0;
     vout = 0.0;
     vout_mean = 0.0;
   end

@@ -20,8 +20,9 @@ WHOLE = ("ripple_start", "ripple_stop", "wave_first", "wave_count", "wave_points
 STEPS_PER_RIPPLE_CYCLE = 50
 
 GAIN_LEVELS = (0.0, -2.0, -0.5, 0.5, 2.0)  # mV/V, two periods each as in benches/gain.sp
+LINEARITY_LEVELS = (-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0)  # mV/V
 STEP_IMBALANCE = 0.5e-3  # 1/V, the gain step of the offset and ripple records
-SETTLING = 20.0  # chop periods per closed-loop time constant, at least
+SETTLING = 20.0  # closed-loop time constants in a chop period, at least
 
 
 # BUILD
@@ -45,11 +46,15 @@ def compile_model(folder, sources=SOURCES):
 
 # RUN FILE
 
-def run_lines(parameters, stimulus):
+def check_names(parameters):
     missing = [name for name in PARAMETERS if name not in parameters]
     unknown = [name for name in parameters if name not in PARAMETERS]
     if missing or unknown:
         raise BenchDataError(f"model parameters: missing {missing}, unknown {unknown}")
+
+
+def run_lines(parameters, stimulus):
+    check_names(parameters)
     settings = dict(STIMULUS)
     for name, value in stimulus.items():
         if name != "emf" and name not in STIMULUS:
@@ -92,7 +97,9 @@ def simulate(binary, run_file, table_file, periods, wave_file=None):
     command = [str(binary), f"+run={run_file}", f"+table={table_file}"]
     if wave_file is not None:
         command.append(f"+wave={wave_file}")
-    Path(table_file).unlink(missing_ok=True)
+    for path in (table_file, wave_file):
+        if path is not None:
+            Path(path).unlink(missing_ok=True)
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         log = (result.stderr + result.stdout).strip().splitlines()
@@ -120,18 +127,18 @@ def read_wave(path, points):
 
 def check_settling(parameters):
     """Refuse a loop too slow for the records, which average the second period after a step."""
+    check_names(parameters)
     loop = parameters["a0"] * parameters["cfb_f"] / (parameters["cin_f"] + parameters["cfb_f"] + parameters["cp_f"])
     time_constant = 1.0 / (2.0 * math.pi * parameters["pole_hz"] * (1.0 + loop))
     if time_constant * SETTLING * parameters["fchop_hz"] > 1.0:
         raise BenchDataError(f"the closed loop settles in {time_constant:.3g} s, too slow for a chop period")
 
 
-def steady(table, first, last, scale):
-    """Mean of vout over periods first to last, which must agree within 1e-6 of scale."""
+def check_steady(table, first, last, scale):
+    """vout of periods first to last must agree within 1e-6 of scale."""
     values = table["vout"][first:last + 1]
     if np.ptp(values) > 1e-6 * abs(scale):
         raise BenchDataError(f"vout still moves over periods {first} to {last} ({np.ptp(values):.3g} V)")
-    return float(np.mean(values))
 
 
 def referred_to_input(binary, parameters, folder, name, vdd, balanced, baseline, stimulus=None):
@@ -159,10 +166,10 @@ def gain_db(binary, parameters, folder, vdd):
     levels = [(level * 1e-3 * vdd, 2) for level in GAIN_LEVELS]
     table = run(binary, parameters, {"emf": levels}, folder, "gain")
     gain = measure.gain_between(table["vout"][5], table["vout"][7], table["emf"][5], table["emf"][7])
-    return measure.to_db(gain)
+    return float(measure.to_db(gain))
 
 
-def linearity(binary, parameters, folder, vdd, imbalances=np.linspace(-2.0, 2.0, 9)):
+def linearity(binary, parameters, folder, vdd, imbalances=LINEARITY_LEVELS):
     """Output at each imbalance (mV/V) and its deviation from the least-squares straight line.
 
     Each level is held two periods and the second is averaged. The worst deviation is given in ppm of
@@ -182,7 +189,7 @@ def linearity(binary, parameters, folder, vdd, imbalances=np.linspace(-2.0, 2.0,
     if span == 0.0:
         raise BenchDataError("the output does not move with the input")
     return {"imbalance_mv_per_v": imbalances, "vout_v": vout.tolist(), "deviation_uv": (deviation * 1e6).tolist(),
-            "line_gain_db": measure.to_db(slope), "intercept_mv": intercept * 1e3,
+            "line_gain_db": float(measure.to_db(slope)), "intercept_mv": float(intercept) * 1e3,
             "worst_deviation_ppm": float(np.max(np.abs(deviation)) / span * 1e6)}
 
 
@@ -231,7 +238,7 @@ def ripple_fold(binary, coupling, folder, frequencies, ripple_v=20e-3, vdd=3.3):
                         "ripple_stop": 6}
             referred, table = referred_to_input(binary, parameters, folder, f"ripple_{frequency:.6g}hz_{phase:.0f}deg",
                                                 vdd, 6, 3, stimulus)
-            steady(table, 2, 3, table["vout"][7] - table["vout"][3])
+            check_steady(table, 2, 3, table["vout"][7] - table["vout"][3])
             shifts.append(float(referred[5] - referred[3]))
         worst, _ = measure.worst_and_rss(shifts)
         figures["frequency_hz"].append(float(frequency))
@@ -250,7 +257,7 @@ def duty_offset(binary, parameters, folder, duties, vdd=3.3):
     figures = {"duty": [], "offset_uv": []}
     for duty in duties:
         referred, table = referred_to_input(binary, dict(parameters, duty=duty), folder, f"duty_{duty:.4f}", vdd, 5, 4)
-        steady(table, 3, 4, table["vout"][6] - table["vout"][4])
+        check_steady(table, 3, 4, table["vout"][6] - table["vout"][4])
         figures["duty"].append(float(duty))
         figures["offset_uv"].append(float(np.mean(referred[3:5])) * 1e6)
     if not figures["duty"]:
