@@ -54,6 +54,9 @@ def check_names(parameters):
 
 
 def run_lines(parameters, stimulus):
+    """Lines of a run file, one "name value" for every parameter and stimulus setting and "emf level periods"
+    for each EMF level in order. The stimulus gives "emf" as (level, periods) pairs and any setting of STIMULUS.
+    """
     check_names(parameters)
     settings = dict(STIMULUS)
     for name, value in stimulus.items():
