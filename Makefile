@@ -14,7 +14,8 @@ MC_OUT ?= build/mc/$(BENCH)_$(CORNER)_$(VIEW)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 VIEW_FLAG = $(if $(filter schematic,$(VIEW)),--schematic,)
 
-.PHONY: deps sim ripple mc check-mc budget test signoff layout pex picture check-corner check-view
+.PHONY: deps sim ripple mc check-mc budget test signoff layout pex picture check-corner check-view \
+	recovery duty model datasheet
 
 deps: build/.deps
 
@@ -70,8 +71,12 @@ mc: check-mc deps $(if $(filter extracted,$(VIEW)),pex,)
 	$(PYTHON) -m toubra.montecarlo report $(BENCH) $(CORNER) $(N) $(VIEW) $(MC_OUT) || exit 1; \
 	exit $$status
 
-budget: deps
+# The budget reads the latest sign-off runs, so a clean tree runs the sign-off first.
+budget: deps build/signoff/toubra/report.json
 	$(PYTHON) -m toubra.budget
+
+build/signoff/toubra/report.json:
+	$(MAKE) signoff
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -85,3 +90,20 @@ signoff: deps pex
 crossings: deps check-view $(if $(filter extracted,$(VIEW)),pex,)
 	signoff sim benches/crossings.toml $(BENCHES) \
 	  --corner ff_hot,ss_hot_high,tt_wcs,tt_bcs $(VIEW_FLAG) --samples 0 -j $(JOBS) --out build/runs/crossings
+
+# DATASHEET RECORDS
+RECORDS := benches/records.toml
+MODEL_OUT = build/model/$(CORNER)
+
+# Recovery from a bridge supply that ramps 200 us after vdd, judged by no row
+RECOVERY_OUT = build/runs/recovery/$(CORNER)$(if $(filter schematic,$(VIEW)),_schematic,)
+recovery: deps check-corner check-view $(if $(filter extracted,$(VIEW)),pex,)
+	signoff sim $(RECORDS) recovery --corner $(CORNER) $(VIEW_FLAG) --out $(RECOVERY_OUT)
+
+# Long records on the behavioural model, with the transistor ripple and duty points beside them.
+# Each --out folder is emptied by signoff first.
+model: deps check-corner pex
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_OUT)/signoff
+	signoff sim $(CONFIG) ripple --corner $(CORNER) --samples 0 --at fripple=60k,420k,1Meg -j $(JOBS) --out $(MODEL_OUT)/ripple
+	signoff sim $(RECORDS) duty --corner $(CORNER) --at duty=0.45,0.5,0.55 -j $(JOBS) --out $(MODEL_OUT)/duty
+	$(PYTHON) -m toubra.records $(CORNER) $(MODEL_OUT)

@@ -74,7 +74,7 @@ module bench;
         emf_periods.push_back($rtoi(periods));
       end else begin
         if (words.size() != 2) $fatal(1, "%s: unparsed line %s", run_path, line);
-        if (setting.exists(words[0])) $fatal(1, "%s: %s given twice", run_path, words[0]);
+        if (setting.exists(words[0]) != 0) $fatal(1, "%s: %s given twice", run_path, words[0]);
         setting[words[0]] = number(words[1], line);
       end
     end
@@ -84,7 +84,7 @@ module bench;
 
   function automatic real take(input string name);
     real value;
-    if (!setting.exists(name)) $fatal(1, "%s: missing %s", run_path, name);
+    if (setting.exists(name) == 0) $fatal(1, "%s: missing %s", run_path, name);
     value = setting[name];
     setting.delete(name);
     return value;

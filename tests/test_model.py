@@ -1,16 +1,13 @@
 import math
-import sys
-import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.modules.setdefault("toubra.behaviour", types.ModuleType("toubra.behaviour"))
-from toubra import model  # noqa: E402
-from toubra.data import BenchDataError  # noqa: E402
+from toubra import model
+from toubra.data import BenchDataError
 
-from test_post import chopped_run, write_table  # noqa: E402
+from test_post import chopped_run, write_table
 
 PERIOD = 50e-6
 START = 5e-6

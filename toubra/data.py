@@ -60,6 +60,22 @@ def read_values(path, names):
     return found
 
 
+def read_logged(path):
+    """Figures that a bench printed as 'name = value' in its post.log or command.log."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchDataError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split(" = ")
+        if len(words) == 2:
+            try:
+                found[words[0].strip()] = float(words[1])
+            except ValueError:
+                raise BenchDataError(f"{path}: unparsed line {line!r}") from None
+    return found
+
+
 def print_figures(label, compute):
     """Print each figure as 'name = value' for signoff, or the error; the exit status to return."""
     try:

@@ -168,6 +168,24 @@ def transistor_gain(folder):
     return figures["gain_db"], offset
 
 
+# MODEL
+
+def model_parameters(parameters):
+    """The model's own parameters, with the supply ripple left out."""
+    values = {name: parameters[name] for name in behaviour.PARAMETERS if name in parameters}
+    values.update(ripple_x_gain=0.0, ripple_x_phase_deg=0.0, ripple_out_gain=0.0, ripple_out_phase_deg=0.0)
+    return values
+
+
+def coupling(parameters):
+    """The supply-coupling table as the model takes it, from block_parameters' rows."""
+    table = np.array(parameters["supply"], dtype=float)
+    if table.ndim != 2 or table.shape[1] != 5:
+        raise BenchDataError("the supply-coupling table needs frequency, kx and kout in each row")
+    return behaviour.Coupling(model_parameters(parameters), table[:, 0], table[:, 1] + 1j * table[:, 2],
+                              table[:, 3] + 1j * table[:, 4])
+
+
 # COMMAND
 
 def block_parameters(folder, header, netlist):
@@ -192,10 +210,11 @@ def bench(folder, header, netlist, vdd):
     parameters = block_parameters(folder, header, netlist)
     gain_run = simulate(ROOT / "benches" / "gain.sp", folder / "gain", header, netlist)
     transistor_db, parameters["charge_offset_v"] = transistor_gain(gain_run)
+    parameters["vdd"] = vdd
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
     binary = behaviour.compile_model(folder / "verilator")
-    model_db = behaviour.gain_db(binary, behaviour.at_frequency(parameters, None), folder / "run", vdd)
+    model_db = behaviour.gain_db(binary, model_parameters(parameters), folder / "run", vdd)
     return {
         "gain_error_db": model_db - transistor_db,
         "model_gain_db": model_db,
