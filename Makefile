@@ -75,7 +75,7 @@ mc: check-mc deps $(if $(filter extracted,$(VIEW)),pex,)
 budget: deps build/signoff/toubra/report.json
 	$(PYTHON) -m toubra.budget
 
-build/signoff/toubra/report.json:
+build/signoff/toubra/report.json build/signoff/core/report.json &:
 	$(MAKE) signoff
 
 test: deps
@@ -107,3 +107,23 @@ model: deps check-corner pex
 	signoff sim $(CONFIG) ripple --corner $(CORNER) --samples 0 --at fripple=60k,420k,1Meg -j $(JOBS) --out $(MODEL_OUT)/ripple
 	signoff sim $(RECORDS) duty --corner $(CORNER) --at duty=0.45,0.5,0.55 -j $(JOBS) --out $(MODEL_OUT)/duty
 	$(PYTHON) -m toubra.records $(CORNER) $(MODEL_OUT)
+
+# The datasheet is built from the latest runs, and a clean tree makes the missing ones first.
+DATASHEET_RUNS := build/signoff/toubra/report.json build/signoff/core/report.json \
+	build/mc/offset_ff_cold_extracted/spec/values.csv build/model/tt/records.json \
+	build/runs/recovery/tt/spec/recovery/tt/post.log build/runs/recovery/ss_cold/spec/recovery/ss_cold/post.log
+
+datasheet: deps $(DATASHEET_RUNS)
+	$(PYTHON) -m toubra.datasheet
+
+build/mc/offset_ff_cold_extracted/spec/values.csv:
+	$(MAKE) mc BENCH=offset CORNER=ff_cold N=100 VIEW=extracted
+
+build/model/tt/records.json:
+	$(MAKE) model CORNER=tt
+
+build/runs/recovery/tt/spec/recovery/tt/post.log:
+	$(MAKE) recovery CORNER=tt VIEW=extracted
+
+build/runs/recovery/ss_cold/spec/recovery/ss_cold/post.log:
+	$(MAKE) recovery CORNER=ss_cold VIEW=extracted
