@@ -106,6 +106,7 @@ model: deps check-corner pex
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_OUT)/signoff
 	signoff sim $(CONFIG) ripple --corner $(CORNER) --samples 0 --at fripple=60k,420k,1Meg -j $(JOBS) --out $(MODEL_OUT)/ripple
 	signoff sim $(RECORDS) duty --corner $(CORNER) --at duty=0.45,0.5,0.55 -j $(JOBS) --out $(MODEL_OUT)/duty
+	signoff sim $(RECORDS) duty --corner $(CORNER) --at duty=0.45,0.5,0.55 --samples 2 -j $(JOBS) --out $(MODEL_OUT)/duty_samples
 	$(PYTHON) -m toubra.records $(CORNER) $(MODEL_OUT)
 
 # The datasheet is built from the latest runs, and a clean tree makes the missing ones first.

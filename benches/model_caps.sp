@@ -39,6 +39,16 @@ VNXXN nx_xn 0 {xn_dc}
 VNXFP nx_fp 0 {fp_dc}
 VNXFN nx_fn 0 {fn_dc}
 
+* PSEUDO-RESISTOR
+* 2 mV either side of xp's operating point across one side's pseudo-resistor pair
+XNR nr_ap nr_an nr_xp nr_xn nr_fp nr_fn vdd_dut 0 vbn network
+VNRAP nr_ap 0 {ap_dc}
+VNRAN nr_an 0 {ap_dc}
+VNRXP nr_xp 0 {xp_dc+2m}
+VNRXN nr_xn 0 {xn_dc}
+VNRFP nr_fp 0 {xp_dc-2m}
+VNRFN nr_fn 0 {fn_dc}
+
 * PAIR INPUT
 * Differential drive of the core's xp and xn with every other terminal held, so the tail is an ac ground.
 * The held outputs open the common-mode loop, so its control line is held at its operating point too.
@@ -58,6 +68,10 @@ VCOUTN c_outn 0 {outn_dc}
 .control
 set wr_singlescale
 set wr_vecnames
+op
+let pseudo_current = i(vnrxp)
+echo "current $&pseudo_current" > pseudo.txt
+echo "voltage 4e-3" >> pseudo.txt
 ac lin 1 20k 20k
 let cin_re = real(i(vinxp))
 let cin_im = imag(i(vinxp))

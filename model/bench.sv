@@ -22,6 +22,8 @@ module bench;
   real   ripple_quadrature = 0.0;
   real   a0, pole_hz, vos_v, cin_f, cfb_f, cp_f, charge_offset_v;
   real   ripple_x_gain, ripple_x_phase_deg, ripple_out_gain, ripple_out_phase_deg;
+  real   pseudo_ohm;
+  int    from_op;
   real   vout, vout_mean;
 
   toubra amplifier (.*);
@@ -106,6 +108,8 @@ module bench;
     ripple_x_phase_deg = take("ripple_x_phase_deg");
     ripple_out_gain = take("ripple_out_gain");
     ripple_out_phase_deg = take("ripple_out_phase_deg");
+    pseudo_ohm = take("pseudo_ohm");
+    from_op = int'(take("from_op"));
     dt_s = take("dt_s");
     ripple_v = take("ripple_v");
     ripple_hz = take("ripple_hz");

@@ -19,6 +19,8 @@ module toubra (
   input  real  ripple_x_phase_deg,
   input  real  ripple_out_gain,
   input  real  ripple_out_phase_deg,
+  input  real  pseudo_ohm,            // each pseudo-resistor from x to the feedback chopper, 0 for none
+  input  int   from_op,               // 1 starts from the phase-1 operating point, as the transistor benches do
 
   output real  vout,                  // differential output at the end of the step, V
   output real  vout_mean              // mean of vout over the step, V
@@ -37,6 +39,8 @@ module toubra (
   real slope;
   real rate;
   real settled;
+  real charge;                        // held at x by Cin, Cfb and Cp, C V
+  logic started;
 
   initial begin
     m = -1.0;
@@ -44,6 +48,8 @@ module toubra (
     a = 0.0;
     vout = 0.0;
     vout_mean = 0.0;
+    charge = 0.0;
+    started = 1'b0;
   end
 
   function automatic real shifted(input real gain, input real phase_deg);
@@ -52,6 +58,17 @@ module toubra (
   endfunction
 
   always @(step) begin
+    // OPERATING POINT
+    // Static in phase 1, the pseudo-resistors tie x to the feedback node -vout and the OTA nulls x + vos, so
+    // the capacitors at x start out holding -vos against a balanced input.
+    if (!started) begin
+      started = 1'b1;
+      if (from_op != 0) begin
+        vout = a0 * vos_v / (1.0 + a0);
+        charge = (cin_f + cp_f) * (-vout);
+      end
+    end
+
     // CHOPPERS
     if (ph1 || ph2) begin
       m = ph1 ? 1.0 : -1.0;
@@ -66,7 +83,7 @@ module toubra (
     // CAPACITOR NETWORK
     // In a gap the feedback chopper is open, but x does not reach vout then because mo is 0.
     ctotal = cin_f + cfb_f + cp_f;
-    x = (cin_f * a - cfb_f * m * vout) / ctotal;
+    x = (cin_f * a - cfb_f * m * vout + charge) / ctotal;
 
     // OTA
     // With a large a0 the loop is far faster than the step, which forward Euler cannot follow. The equation is
@@ -77,6 +94,10 @@ module toubra (
     settled = 1.0 - $exp(-rate * h);
     vout_mean = vout + slope * (rate * h - settled) / (rate * rate * h);
     vout = vout + slope * settled / rate;
+
+    // PSEUDO-RESISTORS
+    // They bleed the held charge toward the feedback node over R Ct, about 90 ms, so one Euler step each is enough.
+    if (pseudo_ohm > 0.0) charge = charge + h * (-m * vout - x) / pseudo_ohm;
   end
 
 endmodule

@@ -12,7 +12,7 @@ CASES = Path(__file__).parent / "cases"
 VDD = 3.3
 IDEAL = {"a0": 1e9, "pole_hz": 100.0, "vos_v": 0.0, "cin_f": 8e-12, "cfb_f": 250e-15, "cp_f": 0.0, "fchop_hz": 20e3,
          "duty": 0.5, "gap_s": 0.0, "charge_offset_v": 0.0, "ripple_x_gain": 0.0, "ripple_x_phase_deg": 0.0,
-         "ripple_out_gain": 0.0, "ripple_out_phase_deg": 0.0}
+         "ripple_out_gain": 0.0, "ripple_out_phase_deg": 0.0, "pseudo_ohm": 0.0}
 TYPICAL = dict(IDEAL, a0=1.4e5, cp_f=0.25e-12, gap_s=3e-9)
 
 
@@ -189,3 +189,31 @@ def test_missing_verilator_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(BenchDataError, match="verilator"):
         behaviour.compile_model(tmp_path)
+
+
+# HELD CHARGE AND PSEUDO-RESISTORS
+
+@pytest.mark.parametrize("duty, sign", [(0.55, 1.0), (0.45, -1.0)])
+def test_operating_point_holds_the_ota_offset(binary, tmp_path, duty, sign):
+    """From the phase-1 operating point the capacitors hold -vos, so only the Cfb share of it beats."""
+    parameters = dict(TYPICAL, vos_v=1e-3)
+    figures = behaviour.duty_offset(binary, parameters, tmp_path, [duty], from_op=True)
+    expected = 1e-3 * (2 * duty - 1) * parameters["cfb_f"] / parameters["cin_f"]
+    assert figures["offset_uv"][0] == pytest.approx(sign * abs(expected) * 1e6, rel=0.02)
+
+
+@pytest.mark.parametrize("duty", [0.55, 0.45])
+def test_pseudo_resistors_null_the_ota_offset(binary, tmp_path, duty):
+    """Through the feedback chopper the pseudo-resistors servo x to -vos, so the output squares at +-vos.
+
+    With no DC current left in them, the mean of -m vout + vos is zero, and the period mean of vout is
+    (2 duty - 1) vos, which is vos (2 duty - 1) Cfb / Cin at the input. The output's 0.4 us slew after each
+    edge adds about 3 % to it.
+    """
+    parameters = dict(TYPICAL, vos_v=1e-3, duty=duty)
+    total = parameters["cin_f"] + parameters["cfb_f"] + parameters["cp_f"]
+    parameters["pseudo_ohm"] = 1e-3 / total
+    table = behaviour.run(binary, parameters, {"emf": [(0.0, 200)]}, tmp_path, "servo")
+    assert table["vout"][-1] == pytest.approx((2 * duty - 1) * 1e-3, rel=0.05)
+    unheld = behaviour.run(binary, dict(parameters, pseudo_ohm=0.0), {"emf": [(0.0, 200)]}, tmp_path, "unheld")
+    assert unheld["vout"][-1] == pytest.approx((2 * duty - 1) * 1e-3 * total / parameters["cfb_f"], rel=0.01)

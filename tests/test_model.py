@@ -191,3 +191,17 @@ def test_command_outside_signoff_refuses(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     assert model.main(["bench"]) == 2
     assert model.main([]) == 2
+
+
+# PSEUDO-RESISTOR
+
+def test_pseudo_resistance(tmp_path):
+    (tmp_path / "pseudo.txt").write_text("current -4e-13\nvoltage 4e-3\n")
+    assert model.pseudo_resistance(tmp_path) == pytest.approx(1e10)
+
+
+@pytest.mark.parametrize("text", ["current 4e-13\nvoltage 4e-3\n", "current -4e-13\n", "current lots\nvoltage 4e-3\n"])
+def test_pseudo_resistance_wrong_sign_missing_or_garbled_fails(tmp_path, text):
+    (tmp_path / "pseudo.txt").write_text(text)
+    with pytest.raises(BenchDataError):
+        model.pseudo_resistance(tmp_path)

@@ -48,3 +48,23 @@ def test_ripple_frequencies_are_odd_harmonics_and_the_points():
     assert 420e3 in frequencies and 980e3 in frequencies
     assert 1e6 in frequencies and 40e3 not in frequencies
     assert max(frequencies) == 1e6
+
+
+def duty_point(fraction, ota, transistor, model):
+    return {"phase1_fraction": fraction, "ota_offset_uv": ota, "transistor_uv": transistor, "model_uv": model}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_duty_slopes_per_offset_in_either_order(reverse):
+    points = [duty_point(0.45, 178.0, 1.6, -0.5), duty_point(0.55, 178.0, 2.6, 0.5),
+              duty_point(0.45, -206.0, 0.1, 0.6), duty_point(0.55, -206.0, -1.3, -0.6), duty_point(0.5, 0.0, 0.0, 0.0)]
+    slopes = records.duty_slopes(points[::-1] if reverse else points)
+    assert [slope["ota_offset_uv"] for slope in slopes] == [-206.0, 178.0]
+    assert slopes[1]["transistor_uv_per_percent"] == pytest.approx(0.1)
+    assert slopes[1]["model_uv_per_percent"] == pytest.approx(0.1)
+    assert slopes[0]["transistor_uv_per_percent"] == pytest.approx(-0.14)
+
+
+def test_duty_slopes_on_one_fraction_fail():
+    with pytest.raises(BenchDataError):
+        records.duty_slopes([duty_point(0.5, 1.0, 0.0, 0.0), duty_point(0.5, 1.0, 1.0, 0.0)])

@@ -13,10 +13,10 @@ SOURCES = (MODEL / "toubra.sv", MODEL / "bench.sv")
 BINARY = "toubra_model"
 
 PARAMETERS = ("a0", "pole_hz", "vos_v", "cin_f", "cfb_f", "cp_f", "fchop_hz", "duty", "gap_s", "charge_offset_v",
-              "ripple_x_gain", "ripple_x_phase_deg", "ripple_out_gain", "ripple_out_phase_deg")
-STIMULUS = {"dt_s": 5e-9, "ripple_v": 0.0, "ripple_hz": 0.0, "ripple_phase_deg": 0.0, "ripple_start": 0,
+              "ripple_x_gain", "ripple_x_phase_deg", "ripple_out_gain", "ripple_out_phase_deg", "pseudo_ohm")
+STIMULUS = {"dt_s": 5e-9, "from_op": 0, "ripple_v": 0.0, "ripple_hz": 0.0, "ripple_phase_deg": 0.0, "ripple_start": 0,
             "ripple_stop": 0, "wave_first": 0, "wave_count": 0, "wave_points": 4000}
-WHOLE = ("ripple_start", "ripple_stop", "wave_first", "wave_count", "wave_points")
+WHOLE = ("from_op", "ripple_start", "ripple_stop", "wave_first", "wave_count", "wave_points")
 STEPS_PER_RIPPLE_CYCLE = 50
 
 GAIN_LEVELS = (0.0, -2.0, -0.5, 0.5, 2.0)  # mV/V, two periods each as in benches/gain.sp
@@ -137,10 +137,10 @@ def check_settling(parameters):
         raise BenchDataError(f"the closed loop settles in {time_constant:.3g} s, too slow for a chop period")
 
 
-def check_steady(table, first, last, scale):
-    """vout of periods first to last must agree within 1e-6 of scale."""
+def check_steady(table, first, last, scale, tolerance=1e-6):
+    """vout of periods first to last must agree within tolerance of scale."""
     values = table["vout"][first:last + 1]
-    if np.ptp(values) > 1e-6 * abs(scale):
+    if np.ptp(values) > tolerance * abs(scale):
         raise BenchDataError(f"vout still moves over periods {first} to {last} ({np.ptp(values):.3g} V)")
 
 
@@ -163,11 +163,11 @@ def referred_to_input(binary, parameters, folder, name, vdd, balanced, baseline,
 
 # RECORDS
 
-def gain_db(binary, parameters, folder, vdd):
+def gain_db(binary, parameters, folder, vdd, from_op=False):
     """Small-signal gain between -0.5 and +0.5 mV/V, periods 5 and 7 of the schedule of benches/gain.sp."""
     check_settling(parameters)
     levels = [(level * 1e-3 * vdd, 2) for level in GAIN_LEVELS]
-    table = run(binary, parameters, {"emf": levels}, folder, "gain")
+    table = run(binary, parameters, {"emf": levels, "from_op": int(from_op)}, folder, "gain")
     gain = measure.gain_between(table["vout"][5], table["vout"][7], table["emf"][5], table["emf"][7])
     return float(measure.to_db(gain))
 
@@ -255,12 +255,18 @@ def ripple_fold(binary, coupling, folder, frequencies, ripple_v=20e-3, vdd=3.3):
     return figures
 
 
-def duty_offset(binary, parameters, folder, duties, vdd=3.3):
-    """Signed input-referred offset at each duty, from balanced periods 3 and 4 and a step at period 5."""
+def duty_offset(binary, parameters, folder, duties, vdd=3.3, from_op=False):
+    """Signed input-referred offset at each duty, from balanced periods 3 and 4 and a step at period 5.
+
+    From the operating point, as the transistor benches start, the capacitors hold the OTA offset and
+    the pseudo-resistors release it over about R Ct, so periods 3 and 4 may differ by 1e-3 of the step.
+    """
     figures = {"duty": [], "offset_uv": []}
+    stimulus = {"from_op": 1} if from_op else None
     for duty in duties:
-        referred, table = referred_to_input(binary, dict(parameters, duty=duty), folder, f"duty_{duty:.4f}", vdd, 5, 4)
-        check_steady(table, 3, 4, table["vout"][6] - table["vout"][4])
+        referred, table = referred_to_input(binary, dict(parameters, duty=duty), folder, f"duty_{duty:.4f}_{int(from_op)}",
+                                            vdd, 5, 4, stimulus)
+        check_steady(table, 3, 4, table["vout"][6] - table["vout"][4], 1e-3 if from_op else 1e-6)
         figures["duty"].append(float(duty))
         figures["offset_uv"].append(float(np.mean(referred[3:5])) * 1e6)
     if not figures["duty"]:
@@ -268,11 +274,12 @@ def duty_offset(binary, parameters, folder, duties, vdd=3.3):
     return figures
 
 
-def offset_record(binary, parameters, folder, periods, vdd=3.3):
+def offset_record(binary, parameters, folder, periods, vdd=3.3, from_op=False):
     """Input-referred offset of each of periods balanced periods after two settling periods."""
     if periods < 2:
         raise BenchDataError("an offset record needs at least two periods")
-    referred, _ = referred_to_input(binary, parameters, folder, "offset_record", vdd, 2 + periods, 1 + periods)
+    referred, _ = referred_to_input(binary, parameters, folder, "offset_record", vdd, 2 + periods, 1 + periods,
+                                    {"from_op": 1} if from_op else None)
     offsets = referred[2:] * 1e6
     return {"offset_uv": offsets.tolist(), "mean_uv": float(np.mean(offsets)),
             "spread_uv": float(np.std(offsets, ddof=1)), "peak_to_peak_uv": float(np.ptp(offsets))}

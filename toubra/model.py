@@ -121,6 +121,14 @@ def capacitances(folder, frequency=CAPACITANCE_HZ):
     return {"cin_f": farads["cin"], "cfb_f": farads["cfb"], "cp_f": network_load + farads["pair"]}
 
 
+def pseudo_resistance(folder):
+    """Small-signal resistance of one side's pseudo-resistor pair, from xp to fp."""
+    values = read_values(folder / "pseudo.txt", ["current", "voltage"])
+    if values["current"] >= 0 or values["voltage"] <= 0:
+        raise BenchDataError(f"{folder}: no current from xp into the pseudo-resistor ({values['current']:.3g} A)")
+    return values["voltage"] / -values["current"]
+
+
 def crossings(time, value, level, rising):
     """Times at which value crosses level in one direction, linearly interpolated."""
     above = value > level
@@ -196,6 +204,7 @@ def block_parameters(folder, header, netlist):
     caps = simulate(ROOT / "benches" / "model_caps.sp", folder / "caps", header, netlist,
                     {f"{name}_dc": value for name, value in operating_point.items()})
     parameters.update(capacitances(caps))
+    parameters["pseudo_ohm"] = pseudo_resistance(caps)
     clock = simulate(ROOT / "benches" / "model_clock.sp", folder / "clock", header, netlist)
     parameters.update(clock_phases(clock))
 
@@ -214,7 +223,7 @@ def bench(folder, header, netlist, vdd):
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
     binary = behaviour.compile_model(folder / "verilator")
-    model_db = behaviour.gain_db(binary, model_parameters(parameters), folder / "run", vdd)
+    model_db = behaviour.gain_db(binary, model_parameters(parameters), folder / "run", vdd, from_op=True)
     return {
         "gain_error_db": model_db - transistor_db,
         "model_gain_db": model_db,
@@ -228,6 +237,7 @@ def bench(folder, header, netlist, vdd):
         "duty_percent": parameters["duty"] * 100,
         "gap_ns": parameters["gap_s"] * 1e9,
         "charge_offset_uv": parameters["charge_offset_v"] * 1e6,
+        "pseudo_gohm": parameters["pseudo_ohm"] * 1e-9,
     }
 
 

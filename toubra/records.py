@@ -46,6 +46,26 @@ def transistor_runs(folder, bench, parameter):
     return sorted(runs, key=lambda run: (run[0], str(run[2])))
 
 
+def duty_slopes(points):
+    """Offset change per percent of phase 1, transistors and model, for each OTA offset with two or more duties."""
+    groups = {}
+    for point in points:
+        groups.setdefault(round(point["ota_offset_uv"], 3), []).append(point)
+    slopes = []
+    for ota_offset, group in sorted(groups.items()):
+        if len(group) < 2:
+            continue
+        low = min(group, key=lambda point: point["phase1_fraction"])
+        high = max(group, key=lambda point: point["phase1_fraction"])
+        span = (high["phase1_fraction"] - low["phase1_fraction"]) * 100
+        if span <= 0:
+            raise BenchDataError(f"the duty points for OTA offset {ota_offset} uV share one phase-1 fraction")
+        slopes.append({"ota_offset_uv": ota_offset,
+                       "transistor_uv_per_percent": (high["transistor_uv"] - low["transistor_uv"]) / span,
+                       "model_uv_per_percent": (high["model_uv"] - low["model_uv"]) / span})
+    return slopes
+
+
 def ripple_frequencies(fchop):
     """Odd harmonics of the chop clock up to 1 MHz, and every transistor point."""
     harmonics = fchop * np.arange(1, int(MAX_RIPPLE_HZ / fchop) + 1, 2)
@@ -74,19 +94,29 @@ def records(corner, folder):
     fold["transistor_points"] = points
     result["ripple_fold"] = fold
 
-    sweep = behaviour.duty_offset(binary, base, folder / "runs", DUTIES, vdd=vdd)
+    # The transistor benches start from the phase-1 operating point, so the model does too.
+    sweep = behaviour.duty_offset(binary, base, folder / "runs", DUTIES, vdd=vdd, from_op=True)
     points = []
-    for _, figures, run in transistor_runs(folder / "duty", "duty", "duty"):
+    duty_runs = transistor_runs(folder / "duty", "duty", "duty") + transistor_runs(folder / "duty_samples", "duty", "duty")
+    for _, figures, run in duty_runs:
         sample = dict(base, duty=figures["phase1_fraction"], vos_v=figures["ota_offset_uv"] * 1e-6)
-        predicted = behaviour.duty_offset(binary, sample, folder / "runs", [figures["phase1_fraction"]], vdd=vdd)
+        predicted = behaviour.duty_offset(binary, sample, folder / "runs", [figures["phase1_fraction"]], vdd=vdd, from_op=True)
         model_uv = predicted["offset_uv"][0]
         points.append({"phase1_fraction": figures["phase1_fraction"], "ota_offset_uv": figures["ota_offset_uv"],
                        "transistor_uv": figures["offset_uv"], "model_uv": model_uv,
                        "difference_uv": model_uv - figures["offset_uv"], "run": str(run)})
     sweep["transistor_points"] = points
+    sweep["slopes"] = duty_slopes(points)
     result["duty"] = sweep
 
-    result["offset_record"] = behaviour.offset_record(binary, base, folder / "runs", OFFSET_PERIODS, vdd=vdd)
+    # The long record takes the largest OTA offset among the samples at the nominal clock, so the
+    # pseudo-resistors' slow servo of that offset shows.
+    nominal = [figures for _, figures, _ in duty_runs if abs(figures["duty"] - 0.5) < 1e-9]
+    largest = max(nominal, key=lambda figures: abs(figures["ota_offset_uv"]))
+    long_parameters = dict(base, duty=largest["phase1_fraction"], vos_v=largest["ota_offset_uv"] * 1e-6)
+    result["offset_record"] = behaviour.offset_record(binary, long_parameters, folder / "runs", OFFSET_PERIODS, vdd=vdd,
+                                                      from_op=True)
+    result["offset_record"].update(ota_offset_uv=largest["ota_offset_uv"], phase1_fraction=largest["phase1_fraction"])
     time, vout = behaviour.chop_waveform(binary, base, folder / "runs", emf=2e-3 * vdd)
     result["waveform"] = {"time_s": np.asarray(time).tolist(), "vout_v": np.asarray(vout).tolist()}
     (folder / "records.json").write_text(json.dumps(result, indent=1) + "\n")
@@ -106,7 +136,11 @@ def summary(result):
     lines += [f"  phase 1 {point['phase1_fraction']:.4f}, vos {point['ota_offset_uv']:+.1f} uV: model {point['model_uv']:+.4g} uV,"
               f" transistors {point['transistor_uv']:+.4g} uV, difference {point['difference_uv']:+.4g} uV"
               for point in duty["transistor_points"]]
-    lines.append(f"offset record, {len(record['offset_uv'])} periods: mean {record['mean_uv']:+.4g} uV,"
+    lines += [f"  slope at vos {slope['ota_offset_uv']:+.1f} uV: model {slope['model_uv_per_percent']:+.4g} uV/%,"
+              f" transistors {slope['transistor_uv_per_percent']:+.4g} uV/%" for slope in duty["slopes"]]
+    lines.append(f"offset record, {len(record['offset_uv'])} periods from the operating point with vos {record['ota_offset_uv']:+.1f} uV"
+                 f" and phase 1 {record['phase1_fraction']:.5f}: first {record['offset_uv'][0]:+.4g} uV, last {record['offset_uv'][-1]:+.4g} uV,"
+                 f" mean {record['mean_uv']:+.4g} uV,"
                  f" spread {record['spread_uv']:.3g} uV, peak to peak {record['peak_to_peak_uv']:.3g} uV")
     return "\n".join(lines)
 
@@ -119,7 +153,10 @@ def plot(result, folder):
     folder = Path(folder)
     fold = result["ripple_fold"]
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    axes.semilogy(np.array(fold["frequency_hz"]) / 1e3, np.maximum(fold["shift_uv"], 1e-6), "o-", ms=3, label="model")
+    frequency, shift = np.array(fold["frequency_hz"]), np.maximum(fold["shift_uv"], 1e-6)
+    odd = np.isclose((frequency / result["parameters"]["fchop_hz"]) % 2, 1.0)
+    axes.semilogy(frequency[odd] / 1e3, shift[odd], "o-", ms=3, label="model, odd harmonics of 20 kHz")
+    axes.semilogy(frequency[~odd] / 1e3, shift[~odd], "o", ms=4, color="C0", mfc="none", label="model, other points")
     points = fold["transistor_points"]
     axes.semilogy([point["frequency_hz"] / 1e3 for point in points], [max(point["transistor_uv"], 1e-6) for point in points],
                   "s", color="C3", label="transistors, extracted core")
@@ -134,14 +171,22 @@ def plot(result, folder):
 
     duty = result["duty"]
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    axes.plot(np.array(duty["duty"]) * 100, duty["offset_uv"], "o-", ms=3, label="model, nominal vos")
+    groups = {}
     for point in duty["transistor_points"]:
-        axes.plot(point["phase1_fraction"] * 100, point["transistor_uv"], "s", color="C3")
-        axes.plot(point["phase1_fraction"] * 100, point["model_uv"], "x", color="C2")
+        groups.setdefault(round(point["ota_offset_uv"], 3), []).append(point)
+    for index, (ota_offset, group) in enumerate(sorted(groups.items())):
+        group = sorted(group, key=lambda point: point["phase1_fraction"])
+        middle = min(group, key=lambda point: abs(point["phase1_fraction"] - 0.5))
+        share = [point["phase1_fraction"] * 100 for point in group]
+        color = f"C{index}"
+        axes.plot(share, [point["transistor_uv"] - middle["transistor_uv"] for point in group], "s-", color=color,
+                  label=f"transistors, OTA offset {ota_offset:+.0f} uV")
+        axes.plot(share, [point["model_uv"] - middle["model_uv"] for point in group], "x--", color=color, label="model, same offset")
     axes.set_xlabel("phase 1 share of the period (%)")
-    axes.set_ylabel("input-referred offset (uV)")
-    axes.set_title(f"Duty cycle, {result['corner']} (squares transistors, crosses model with their vos)")
+    axes.set_ylabel("offset change from 50 % (uV)")
+    axes.set_title(f"Offset against the clock's duty cycle, {result['corner']}")
     axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(folder / "duty.png", dpi=90)
     plt.close(figure)
