@@ -149,5 +149,15 @@ way. The rows below follow those findings, and the cases that failed on the way,
        recovers only through the pseudo-resistors.
      - minor
      - None in the circuit. The design assumes that the bridge excitation ramps with vdd, which the
-       datasheet must state with the measured recovery time.
-     - Not covered yet. doc/notes/late-bridge-supply.md records the run at tt.
+       datasheet states with the measured recovery time.
+     - benches/recovery.sp (`make recovery`): within 1 % of the settled output 2255 us after the
+       bridge ramp at tt and 2155 us at ss_cold, on the extracted core
+       (doc/notes/late-bridge-supply.md). The datasheet's conditions of use.
+   * - M1
+     - A model started from zero state predicts a residual of vos (2D - 1)(Cin + Cfb + Cp)/Cin, 23 uV for
+       a 206 uV OTA offset at 45 % duty, where the transistors move by 0.7 uV.
+     - major
+     - The model starts from the phase-1 operating point, where Cin and Cfb hold -vos, and carries the
+       pseudo-resistors, which keep servoing x against vos through the feedback chopper.
+     - tests/test_behaviour.py (held offset and servo against known answers), and the duty slopes of
+       `make model` beside the transistors (doc/notes/behavioural-model.md).

@@ -102,3 +102,16 @@ def test_budget_runs_with_nothing_measured(tmp_path, capsys):
     output = capsys.readouterr().out
     assert "not measured" in output
     assert "terms not measured" in output
+
+
+def test_duty_beat_takes_the_largest_ota_offset(tmp_path):
+    write_log(tmp_path, "toubra", "model", "tt", model_log(0.0, duty=49.98), name="command.log")
+    for sample, offset in (("tt_duty_0.5_sample_1", 178.0), ("tt_duty_0.5_sample_2", -206.0)):
+        folder = tmp_path / "build" / "model" / "tt" / "duty_samples" / "spec" / "duty" / sample
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"ota_offset_uv = {offset}\n")
+    terms = by_term(budget.offset_terms(budget.Figures(tmp_path)))
+    measured = terms["duty-cycle beat of the OTA offset, |2D-1| vos Cfb/Cin"]
+    # |2D - 1| = 4e-4, vos 206 uV, Cfb/Cin = 1/32
+    assert measured[0].endswith(f"= {4e-4 * 206 / 32:.1e} uV at tt")
+    assert "sample_2" in measured[2]

@@ -68,3 +68,7 @@ def test_duty_slopes_per_offset_in_either_order(reverse):
 def test_duty_slopes_on_one_fraction_fail():
     with pytest.raises(BenchDataError):
         records.duty_slopes([duty_point(0.5, 1.0, 0.0, 0.0), duty_point(0.5, 1.0, 1.0, 0.0)])
+
+
+def test_model_duty_adds_the_gap_to_the_high_time():
+    assert records.model_duty({"phase1_fraction": 0.49982}, {"gap_s": 9e-9, "fchop_hz": 20e3}) == pytest.approx(0.5)

@@ -108,20 +108,22 @@ def offset_terms(figures):
     else:
         terms.append(("clock coupling, signed", "9 uV (40 aF)", None, None, None))
 
+    # The pseudo-resistors servo x against the OTA offset through the feedback chopper, so only its Cfb
+    # share beats with the duty cycle (doc/notes/behavioural-model.md).
     vos = duty_ota_offsets(figures.root)
     duties = {where: figures.log("toubra", "model", where).get("duty_percent") for where in figures.corners("toubra", "model")}
     duties = {where: value for where, value in duties.items() if value is not None}
     found = worst({where: value - 50 for where, value in duties.items()})
     if found and vos:
         where, excess = found
-        parameters = figures.parameters(where) or {}
-        ratio = (parameters.get("cin_f", 8e-12) + parameters.get("cfb_f", 0.25e-12) + parameters.get("cp_f", 0)) / parameters.get("cin_f", 8e-12)
-        microvolts = abs(2 * excess / 100) * vos[1] * 1e6 * ratio
-        terms.append(("duty-cycle beat of the OTA offset", "not planned",
-                      f"|2D-1| {abs(2 * excess / 100):.2e} at {where} x vos {vos[1] * 1e3:.2f} mV = {microvolts:.3f} uV",
+        log = figures.log("toubra", "model", where)
+        beat = abs(2 * excess / 100)
+        microvolts = beat * vos[1] * 1e6 * log["cfb_ff"] / log["cin_ff"]
+        terms.append(("duty-cycle beat of the OTA offset, |2D-1| vos Cfb/Cin", "not planned",
+                      f"{beat:.1e} x {vos[1] * 1e6:.0f} uV x Cfb/Cin = {microvolts:.1e} uV at {where}",
                       ppm(microvolts), f"{run_name(figures, 'toubra', 'model', where)}, vos from {vos[0]}"))
     else:
-        terms.append(("duty-cycle beat of the OTA offset", "not planned", None, None, None))
+        terms.append(("duty-cycle beat of the OTA offset, |2D-1| vos Cfb/Cin", "not planned", None, None, None))
 
     found = worst(figures.row("toubra", "ripple"))
     if found:
@@ -218,7 +220,7 @@ def supply_terms(figures):
 def duty_ota_offsets(root):
     """(run, largest OTA offset magnitude in V) from the duty bench's records, or None."""
     found = None
-    for path in sorted(Path(root).glob("build/runs/duty/spec/duty/*/post.log")):
+    for path in sorted(Path(root).glob("build/model/*/duty_samples/spec/duty/*/post.log")):
         for line in path.read_text().splitlines():
             words = line.split(" = ")
             if len(words) == 2 and words[0].strip() == "ota_offset_uv":
@@ -245,7 +247,7 @@ def main(root="."):
                 measured, referred, run = "not measured", "", ""
             print(f"  {term:<52}{plan:<22}{measured:<52}{referred:<22}{run}")
     if missing:
-        print(f"\n{missing} terms not measured: run make signoff (and make duty for the OTA offset)")
+        print(f"\n{missing} terms not measured: run make signoff, and make model for the OTA offset")
     return 0
 
 

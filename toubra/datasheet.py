@@ -202,7 +202,8 @@ def model_table(root):
     names = [("gain_error_db", "Model gain minus transistor gain (dB)"), ("model_gain_db", "Model gain (dB)"),
              ("transistor_gain_db", "Transistor gain (dB)"), ("a0_db", "OTA DC gain (dB)"), ("pole_hz", "OTA pole (Hz)"),
              ("cin_ff", "Cin (fF)"), ("cfb_ff", "Cfb (fF)"), ("cp_ff", "Cp at xp (fF)"), ("duty_percent", "Phase 1 share (%)"),
-             ("gap_ns", "Non-overlap gap (ns)"), ("charge_offset_uv", "Charge-injection offset (uV)")]
+             ("gap_ns", "Non-overlap gap (ns)"), ("charge_offset_uv", "Charge-injection offset (uV)"),
+             ("pseudo_gohm", "Pseudo-resistor, each side (GOhm)")]
     logs = {}
     for corner in CORNERS:
         path = Path(root) / "build" / "signoff" / "toubra" / "spec" / "model" / corner / "command.log"
@@ -345,6 +346,10 @@ def build(root="."):
                  f"{point['difference_uv']:+.3g} uV |" for point in fold["transistor_points"]]
         text += [f"| phase 1 {point['phase1_fraction'] * 100:.1f} %, OTA offset {point['ota_offset_uv']:+.0f} uV | {point['model_uv']:+.3g} uV | "
                  f"{point['transistor_uv']:+.3g} uV | {point['difference_uv']:+.3g} uV |" for point in duty["transistor_points"]]
+        text += ["", "Offset change against the phase-1 share, each mismatch sample with its own OTA offset:", "",
+                 "| OTA offset | Model | Transistors |", "|---|---|---|"]
+        text += [f"| {slope['ota_offset_uv']:+.0f} uV | {slope['model_uv_per_percent']:+.3f} uV per % | "
+                 f"{slope['transistor_uv_per_percent']:+.3f} uV per % |" for slope in duty["slopes"]]
         text += [""]
         text += image("ripple_fold.png", "Ripple fold against frequency") + image("duty.png", "Offset against duty cycle")
     else:

@@ -46,6 +46,11 @@ def transistor_runs(folder, bench, parameter):
     return sorted(runs, key=lambda run: (run[0], str(run[2])))
 
 
+def model_duty(figures, parameters):
+    """The model's duty runs from ph1 rising to ph2 rising, so it takes the gap on top of ph1's high time."""
+    return figures["phase1_fraction"] + parameters["gap_s"] * parameters["fchop_hz"]
+
+
 def duty_slopes(points):
     """Offset change per percent of phase 1, transistors and model, for each OTA offset with two or more duties."""
     groups = {}
@@ -99,8 +104,9 @@ def records(corner, folder):
     points = []
     duty_runs = transistor_runs(folder / "duty", "duty", "duty") + transistor_runs(folder / "duty_samples", "duty", "duty")
     for _, figures, run in duty_runs:
-        sample = dict(base, duty=figures["phase1_fraction"], vos_v=figures["ota_offset_uv"] * 1e-6)
-        predicted = behaviour.duty_offset(binary, sample, folder / "runs", [figures["phase1_fraction"]], vdd=vdd, from_op=True)
+        duty = model_duty(figures, base)
+        sample = dict(base, duty=duty, vos_v=figures["ota_offset_uv"] * 1e-6)
+        predicted = behaviour.duty_offset(binary, sample, folder / "runs", [duty], vdd=vdd, from_op=True)
         model_uv = predicted["offset_uv"][0]
         points.append({"phase1_fraction": figures["phase1_fraction"], "ota_offset_uv": figures["ota_offset_uv"],
                        "transistor_uv": figures["offset_uv"], "model_uv": model_uv,
@@ -113,7 +119,7 @@ def records(corner, folder):
     # pseudo-resistors' slow servo of that offset shows.
     nominal = [figures for _, figures, _ in duty_runs if abs(figures["duty"] - 0.5) < 1e-9]
     largest = max(nominal, key=lambda figures: abs(figures["ota_offset_uv"]))
-    long_parameters = dict(base, duty=largest["phase1_fraction"], vos_v=largest["ota_offset_uv"] * 1e-6)
+    long_parameters = dict(base, duty=model_duty(largest, base), vos_v=largest["ota_offset_uv"] * 1e-6)
     result["offset_record"] = behaviour.offset_record(binary, long_parameters, folder / "runs", OFFSET_PERIODS, vdd=vdd,
                                                       from_op=True)
     result["offset_record"].update(ota_offset_uv=largest["ota_offset_uv"], phase1_fraction=largest["phase1_fraction"])

@@ -44,6 +44,7 @@ extraction. Cin, Cfb and the pseudo-resistors (the network), the clocks and the 
 | network | spice/network.spice | schematic | 2 x Cin, 2 x Cfb, biased pseudo-resistors, estimated wire loads |
 | clocks | spice/clocks.spice | schematic | non-overlapping clock driver |
 | bias | spice/bias.spice | schematic | mirrors from iref, wide-swing cascode bias, vcm divider, decoupling |
+| model | model/toubra.sv, model/bench.sv | behavioural | real-number SystemVerilog model run in Verilator, with its parameters from the blocks at each corner |
 
 The core is drawn by one Magic script from the kit's generators, with the input pair in a
 common-centroid ABBA/BAAB array with dummies, the sinks and P sources interdigitated, every other row
@@ -69,7 +70,9 @@ met on the way, with their causes and fixes, are in doc/notes.
 
 ## Results
 
-Every figure below comes from one `make signoff` (`signoff run` of signoff/toubra.toml and then
+The datasheet, doc/datasheet.md, gives every row at every corner with its run, the conditions of use,
+the behavioural model's figures and the main curves. `make datasheet` builds it from the latest runs.
+The short summary below comes from one `make signoff` (`signoff run` of signoff/toubra.toml and then
 signoff/core.toml) on the extracted core, with the bias, clocks and network as schematics and the
 kit's hv MOS models and wcs/bcs passives as the corners set them. signoff labels these rows "on the
 schematic" because three of the four blocks are schematics; each run's cells.spice holds the core's
@@ -91,10 +94,12 @@ Noise is an estimate from .noise with the choppers static.
 | stability_dm | at least 60 deg | 87.7 deg | ff_cold | met |
 | stability_cm | at least 45 deg | 81.3 deg | ff_cold | met |
 | startup | at most 1000 us | 105 us | every corner | met |
-| model | -0.2 to 0.2 dB | not measured | | pending: model not built |
+| model (model gain minus transistor gain) | -0.2 to 0.2 dB | +0.034 dB | ss_hot | met |
 | noise_stretch (stretch) | at most 25 nV/rtHz | 21.3 nV/rtHz | ss_hot | met |
 | ripple_stretch (stretch) | at most 5 uV | 0.042 uV | ff_cold sample 5 | met |
 | output_ripple (reported) | none | 0.16 mV | ss_hot | reported |
+
+Both configurations end with SIGNOFF PASS.
 
 The core's own configuration passes DRC with zero errors and LVS, and holds these rows on the
 extracted core:
@@ -106,17 +111,19 @@ extracted core:
 | coupling_xp_fp, coupling_xn_fn | at most 2 fF | 0.011 fF, 0.024 fF |
 | coupling_xp_fn, coupling_xn_fp | at most 2 fF | 0.0015 fF, 0.014 fF |
 
-The planted circuit fault (fp and fn swapped where the top level connects the network) is caught by
-function_tt, and the planted layout fault (ph1 routed beside xp in the shield's column) by
-clock_coupling at 3830 aF. 100 offset samples at ff_cold on the extracted core read at most 2.97 uV
-and 30 supply samples at most 0.036 uV, none lost (doc/notes/extracted-operating-point.md). The
-corner crossings outside the locked corners are in doc/notes/crossings.md. The parts not built yet are
-listed in signoff/pending.
+Three planted faults are caught: the network's fp and fn swapped at the top level (function_tt), the
+clock driver's ph1b buffer fed from drive1 instead of drive1b, which shorts the output chopper's N quad
+and drops the OTA gain that the model also takes to -55.6 dB (ota_gain), and ph1 routed beside xp in
+the layout (clock_coupling, 3830 aF). 100 offset samples at ff_cold on the extracted core read at most 2.97 uV and 30
+supply samples at most 0.036 uV, none lost (doc/notes/extracted-operating-point.md). The corner
+crossings outside the locked corners are in doc/notes/crossings.md, and the model against the
+transistors in doc/notes/behavioural-model.md.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine of this project. Both install the Python packages
-they need (numpy, scipy, matplotlib, pytest, klayout) from PyPI.
+they need (numpy, scipy, matplotlib, pytest, klayout) from PyPI. The model and its tests need
+Verilator 5, which the machine has on PATH (.ci/run installs Debian's package where it has none).
 
 - `make sim CORNER=tt` builds the core's layout and extraction and runs every bench at one corner
   through `signoff sim` (tt, ss_hot, ss_cold or ff_cold) on the extracted core. It is the main job.
@@ -134,7 +141,10 @@ Other targets:
 | `make mc BENCH=offset CORNER=ff_cold N=100 VIEW=extracted` | N fixed-seed mismatch samples of offset, supply or ripple; prints the worst figure, its sample and the lost runs, and fails on a lost run |
 | `make crossings` | every bench at the corner crossings outside the locked corners (benches/crossings.toml) |
 | `make picture` | doc/core_layout.png from the GDS |
-| `make budget` | the error budget beside the latest measured figures, referred to a 2 mV/V bridge |
+| `make budget` | the error budget: every offset, noise, gain and supply term beside the figure measured for it and its run, referred to a 2 mV/V bridge |
+| `make model CORNER=tt` | the model bench, then the long records on the model (linearity, ripple fold from 20 kHz to 1 MHz, duty cycle, a 2000-period offset record) beside transistor ripple and duty points, into build/model/CORNER |
+| `make recovery CORNER=tt` | the output's recovery when the bridge supply ramps 200 us after vdd (benches/records.toml) |
+| `make datasheet` | doc/datasheet.md and its plots from the latest runs, making any that are missing |
 | `make signoff` | the whole `signoff run` of both configurations |
 
 ## Sign-off
@@ -146,7 +156,7 @@ built yet.
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/toubra.toml | models | every locked row of signoff/toubra.limits.toml at every corner and mismatch sample, on the extracted core with the other blocks as schematics, and the planted circuit fault |
+| signoff/toubra.toml | models | every locked row of signoff/toubra.limits.toml at every corner and mismatch sample, on the extracted core with the other blocks as schematics, the behavioural model against the transistors, and the two planted circuit faults |
 | signoff/core.toml | analog | the core's DRC and LVS, the OTA gain at ss_hot on the extracted core, the clock and xp/fp couplings, and the planted layout fault |
 
 CI (.ci/run) installs what it uses, runs the tests, builds the layout and its extraction, and then

@@ -4,7 +4,7 @@
 
 TOUBRA amplifies the output of a resistive pressure-sensor bridge by 32 (30.1 dB) with an untrimmed residual offset below 50 uV. The bridge is coupled through 8 pF input capacitors, and the gain is set by the ratio to the 250 fF feedback capacitors. Input, feedback and output choppers run at 20 kHz, so the OTA's offset and 1/f noise are moved to the chop frequency and the signal is returned to DC at the cascode sources. The output is differential around vdd/2 and is meant for a sampling ADC with 2 pF per input.
 
-The figures below come from simulations of the whole circuit with the drawn core extracted from its layout (capacitances, fingers merged) and the bias, clock and capacitor blocks as schematics. Sign-off run of the amplifier: build/signoff/toubra, 2026-12-22 01:17 UTC, OPEN. Sign-off run of the drawn core: build/signoff/core, 2026-12-22 01:18 UTC, PASS.
+The figures below come from simulations of the whole circuit with the drawn core extracted from its layout (capacitances, fingers merged) and the bias, clock and capacitor blocks as schematics. Sign-off run of the amplifier: build/signoff/toubra, 2026-12-22 03:43 UTC, PASS. Sign-off run of the drawn core: build/signoff/core, 2026-12-22 03:43 UTC, PASS.
 
 ## Pins
 
@@ -49,7 +49,7 @@ Each cell is the worst figure at that corner, over the fixed-seed mismatch sampl
 | Phase margin of the differential feedback loop, choppers static | >= 60 | 88.27 | 88.69 | 88.56 | 87.71 | deg |
 | Phase margin of the common-mode feedback loop | >= 45 | 82.25 | 82.8 | 83.44 | 81.25 | deg |
 | From the supply ramp until output and common mode settle, chopping | <= 1000 | 105 | 105 | 105 | 105 | us |
-| Behavioural model against the transistors, gain | >= -0.2 and <= 0.2 |  |  |  |  | dB |
+| Behavioural model against the transistors, gain | >= -0.2 and <= 0.2 | 0.02743 | 0.0342 | 0.02605 | 0.02174 | dB |
 | noise_stretch (stretch) | <= 25 | 18.07 | 21.28 | 15.21 | 14.61 | nV/rtHz |
 | ripple_stretch (stretch) | <= 5 | 0.04181 (10 samples) | 0.03995 (10 samples) |  | 0.04211 (10 samples) | uV |
 | Output ripple at the chop frequency, peak to peak; reported, not bound (stretch) | reported | 0.04942 | 0.1623 | 0.08995 | 0.1202 | mV |
@@ -85,24 +85,25 @@ A real-number SystemVerilog model (model/toubra.sv, run in Verilator) carries th
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Model gain minus transistor gain (dB) |  |  |  |  |
-| Model gain (dB) |  |  |  |  |
-| Transistor gain (dB) |  |  |  |  |
-| OTA DC gain (dB) |  |  |  |  |
-| OTA pole (Hz) |  |  |  |  |
-| Cin (fF) |  |  |  |  |
-| Cfb (fF) |  |  |  |  |
-| Cp at xp (fF) |  |  |  |  |
-| Phase 1 share (%) |  |  |  |  |
-| Non-overlap gap (ns) |  |  |  |  |
-| Charge-injection offset (uV) |  |  |  |  |
+| Model gain minus transistor gain (dB) | 0.027426 | 0.034204 | 0.026052 | 0.021736 |
+| Model gain (dB) | 30.101 | 30.106 | 30.107 | 30.095 |
+| Transistor gain (dB) | 30.074 | 30.072 | 30.081 | 30.073 |
+| OTA DC gain (dB) | 110.05 | 107.81 | 110.24 | 112.57 |
+| OTA pole (Hz) | 69.131 | 70.05 | 72.432 | 69.236 |
+| Cin (fF) | 8005.2 | 8806.4 | 8802.5 | 7204.2 |
+| Cfb (fF) | 250.18 | 275.06 | 274.92 | 225.31 |
+| Cp at xp (fF) | 618.3 | 594.75 | 624.16 | 653.33 |
+| Phase 1 share (%) | 50 | 50 | 50 | 50 |
+| Non-overlap gap (ns) | 9.0053 | 12.381 | 8.5202 | 6.3882 |
+| Charge-injection offset (uV) | 0.0039171 | 0.0067079 | -0.012902 | -0.0015543 |
+| Pseudo-resistor, each side (GOhm) | 9.629 | 7.7837 | 7.4947 | 14.043 |
 
 Long records on the model at tt (make model, build/model/tt):
 
 - Linearity from -2 to +2 mV/V: worst deviation from a straight line 0.60 ppm of the span.
 - Ripple fold, 20 mV on vdd and the bridge: worst 0.373 uV at 20 kHz.
 - Duty cycle from 45 to 55 % in phase 1: offset from +0.00392 to +0.00392 uV with the nominal OTA offset.
-- Offset over 2000 periods: mean +0.00629 uV, spread 7.16e-05 uV.
+- Offset over 2000 periods: mean +0.00393 uV, spread 6.67e-05 uV.
 
 | Point | Model | Transistors | Difference |
 |---|---|---|---|
@@ -112,12 +113,20 @@ Long records on the model at tt (make model, build/model/tt):
 | phase 1 55.0 %, OTA offset +0 uV | +0.00392 uV | -0.0344 uV | +0.0383 uV |
 | phase 1 50.0 %, OTA offset +0 uV | +0.00392 uV | +0.0138 uV | -0.00991 uV |
 | phase 1 45.0 %, OTA offset +0 uV | +0.00391 uV | +0.0611 uV | -0.0572 uV |
-| phase 1 55.0 %, OTA offset +178 uV | +0.56 uV | +2.75 uV | -2.19 uV |
-| phase 1 55.0 %, OTA offset -206 uV | -0.639 uV | -1.29 uV | +0.648 uV |
-| phase 1 50.0 %, OTA offset +178 uV | +0.0024 uV | +2.2 uV | -2.2 uV |
-| phase 1 50.0 %, OTA offset -206 uV | +0.00567 uV | -0.572 uV | +0.578 uV |
-| phase 1 45.0 %, OTA offset +178 uV | -0.555 uV | +1.65 uV | -2.2 uV |
-| phase 1 45.0 %, OTA offset -206 uV | +0.65 uV | +0.144 uV | +0.506 uV |
+| phase 1 55.0 %, OTA offset +178 uV | +0.562 uV | +2.75 uV | -2.19 uV |
+| phase 1 55.0 %, OTA offset -206 uV | -0.641 uV | -1.29 uV | +0.645 uV |
+| phase 1 50.0 %, OTA offset +178 uV | +0.00441 uV | +2.2 uV | -2.19 uV |
+| phase 1 50.0 %, OTA offset -206 uV | +0.00335 uV | -0.572 uV | +0.576 uV |
+| phase 1 45.0 %, OTA offset +178 uV | -0.553 uV | +1.65 uV | -2.2 uV |
+| phase 1 45.0 %, OTA offset -206 uV | +0.648 uV | +0.144 uV | +0.504 uV |
+
+Offset change against the phase-1 share, each mismatch sample with its own OTA offset:
+
+| OTA offset | Model | Transistors |
+|---|---|---|
+| -206 uV | -0.129 uV per % | -0.143 uV per % |
+| +0 uV | +0.000 uV per % | -0.010 uV per % |
+| +178 uV | +0.111 uV per % | +0.110 uV per % |
 
 ![Ripple fold against frequency](datasheet/ripple_fold.png)
 

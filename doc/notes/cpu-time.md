@@ -16,10 +16,13 @@ ngspice run uses one thread, so a run's wall time is close to its CPU time.
 | ota | 6 s | ss_hot | 6 s |
 | loop | 18 s | 4 corners | 72 s |
 | startup | 36 s | 4 corners | 145 s |
+| model | 114 to 130 s (block decks, the gain run and an 11 s Verilator build) | 4 corners | 487 s |
 
-signoff/toubra.toml took 651 s for its rows and 46 s for the planted fault, and signoff/core.toml
-about 30 s for DRC, LVS, extraction, its rows and its fault. The whole `make signoff` took 11 min 55 s
-of wall time and 84 min of CPU time. `make layout` takes about 2 s, the kit's DRC 7 to 11 s, LVS 2 s,
+The table above is from the `make signoff` before the model bench was added, except its model row.
+With the model bench and the second circuit fault, signoff/toubra.toml took 916 s for its rows and 69 s
+for the two planted faults, and signoff/core.toml 15 s for its rows and 9 s for its fault. That
+`make signoff` took 16 min 54 s of wall time and 101 min of CPU time, with one more ngspice run of
+another job beside it for most of that time. The one before the model took 11 min 55 s and 84 min. `make layout` takes about 2 s, the kit's DRC 7 to 11 s, LVS 2 s,
 and `make pex` 3 to 4 s.
 
 ## Extraction and CI time
