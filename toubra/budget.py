@@ -10,7 +10,7 @@ import math
 import sys
 from pathlib import Path
 
-from .data import BenchDataError
+from .data import BenchDataError, read_logged
 
 FULL_SCALE_UV = 2e-3 * 3.3 * 1e6  # 6.6 mV at the input
 NOMINAL_GAIN_DB = 20 * math.log10(32)
@@ -42,15 +42,7 @@ class Figures:
         for name in ("command.log", "post.log"):
             path = folder / name
             if path.is_file():
-                values = {}
-                for line in path.read_text().splitlines():
-                    words = line.split(" = ")
-                    if len(words) == 2:
-                        try:
-                            values[words[0].strip()] = float(words[1])
-                        except ValueError:
-                            raise BenchDataError(f"{path}: unparsed line {line!r}") from None
-                return values
+                return read_logged(path)
         return {}
 
     def corners(self, config, bench):
@@ -240,12 +232,12 @@ def main(root="."):
     missing = 0
     for title, section in SECTIONS:
         print(f"\n{title}")
-        print(f"  {'term':<52}{'plan':<22}{'measured':<52}{'referred':<22}run")
+        print(f"  {'term':<56}{'plan':<22}{'measured':<52}{'referred':<22}run")
         for term, plan, measured, referred, run in section(figures):
             if measured is None:
                 missing += 1
                 measured, referred, run = "not measured", "", ""
-            print(f"  {term:<52}{plan:<22}{measured:<52}{referred:<22}{run}")
+            print(f"  {term:<56}{plan:<22}{measured:<52}{referred:<22}{run}")
     if missing:
         print(f"\n{missing} terms not measured: run make signoff, and make model for the OTA offset")
     return 0
