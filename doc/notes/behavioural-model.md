@@ -66,6 +66,12 @@ tt). The offset slopes against duty agree with the transistors (make model at tt
 The level of each sample's offset (2.2 uV and -0.57 uV at 50 %) comes from the mismatch of its
 switches, which the nominal model does not carry.
 
+The duty bench averages periods 3 and 4 after the operating point. A 4 ms copy of the deck (run once
+at tt on both samples and not kept) showed the transistors' offset still creeping there, with a time
+constant near 1 ms, to slopes of -0.20 and +0.13 uV per %, 1.4 and 1.2 times the short figures. The
+model reaches its steady state within two periods and does not show this creep, so its duty slope is
+the short-run one. At 50 % the creep was below 0.03 uV, so the offset row is not affected.
+
 ## Ripple fold
 
 With 20 mV on vdd and the bridge supply, synchronous with the clock, the model and the transistors

@@ -34,9 +34,15 @@ is again near the schematic's size: 83 min of CPU for the rows, against 83 min o
 before the core was drawn. The supply bench's second operating point is paid by stopping its 3.2 V
 run before the imbalance step.
 
-On a 2-core machine the same `make signoff` needs about 45 minutes, well inside the 120 that CI has,
-and the whole of .ci/run stays near 90 CPU-minutes. The ripple bench remains the largest cost (39 %),
-because its 20 ns maximum step for the 420 kHz ripple holds over all 10 chop periods.
+A clean-clone `.ci/run` of the final tree (empty HOME, CI=true, 8 cores) took 18 min 9 s of wall time
+and 117 min of CPU time: the tests (64 s),
+`make layout pex`, signoff/core.toml and signoff/toubra.toml with the model bench and both circuit
+faults. On a 2-core machine that is about an hour, inside the 120 minutes that CI has. The ripple
+bench remains the largest cost, because its 20 ns maximum step for the 420 kHz ripple holds over all
+10 chop periods. An earlier clean-clone run, before the model, took 12 min 29 s and 88 min.
 
-A clean-clone `.ci/run` (empty HOME, CI=true, 8 cores) took 12 min 29 s of wall time and 88 min of
-CPU time: the tests, `make layout pex`, signoff/core.toml and signoff/toubra.toml with its fault.
+In the same clone, `make model CORNER=tt JOBS=8` took 4 min 41 s of wall time and 11 min of CPU time:
+the model bench (about 2 min), three ripple runs, nine duty runs and 17 s of model records.
+`make budget` then printed at once from those runs, and `make datasheet JOBS=8` took 16 min 44 s of
+wall time and 59 min of CPU time, most of it the 100 offset samples at ff_cold on the extracted core
+(2.97 uV worst, none lost) and the two recovery runs, which a clean tree lacks.
