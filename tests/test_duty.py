@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from toubra import duty
+from toubra import duty, post
 from toubra.data import BenchDataError
 
 CASES = Path(__file__).parent / "cases"
@@ -138,16 +138,16 @@ def test_run_that_stopped_early_fails(tmp_path):
 def test_schedule_without_duty_fails(tmp_path):
     duty_run(tmp_path)
     (tmp_path / "duty.schedule").write_text(f"period {PERIOD}\nstart {START}\nstop {STOP}\n")
-    assert duty.main([str(tmp_path)]) == 1
+    assert post.main(["duty", str(tmp_path)]) == 1
 
 
 def test_missing_table_fails(tmp_path):
     duty_run(tmp_path)
     (tmp_path / "duty.dat").unlink()
-    assert duty.main([str(tmp_path)]) == 1
+    assert post.main(["duty", str(tmp_path)]) == 1
 
 
 def test_garbled_table_fails(tmp_path):
     duty_run(tmp_path)
     shutil.copy(CASES / "garbled_duty.dat", tmp_path / "duty.dat")
-    assert duty.main([str(tmp_path)]) == 1
+    assert post.main(["duty", str(tmp_path)]) == 1

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from toubra import model
+from toubra import measure, model
 from toubra.data import BenchDataError
 
 from test_post import chopped_run, write_table
@@ -151,8 +151,8 @@ def test_clock_run_ending_early_fails(tmp_path):
 def test_crossings_in_both_directions():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     value = np.array([0.0, 2.0, 2.0, 0.0])
-    assert model.crossings(time, value, 1.0, True) == pytest.approx([0.5])
-    assert model.crossings(time, value, 1.0, False) == pytest.approx([2.5])
+    assert measure.crossings(time, value, 1.0, True) == pytest.approx([0.5])
+    assert measure.crossings(time, value, 1.0, False) == pytest.approx([2.5])
 
 
 # TRANSISTOR GAIN AND RESIDUAL OFFSET

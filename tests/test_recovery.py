@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from toubra import recovery
+from toubra import post, recovery
 from toubra.data import BenchDataError
 
 PERIOD = 50e-6
@@ -120,7 +120,7 @@ def test_run_that_stopped_early_fails(tmp_path):
 def test_missing_file_fails(tmp_path, name):
     write_run(tmp_path)
     (tmp_path / name).unlink()
-    assert recovery.main([str(tmp_path)]) == 1
+    assert post.main(["recovery", str(tmp_path)]) == 1
 
 
 @pytest.mark.parametrize("row", ["1.0e-4 0.2 6.6e-3 3.3 0.83", "1.0e-4 0.2 6.6e-3 3.3 0.83 O.83"])
@@ -129,11 +129,11 @@ def test_garbled_table_fails(tmp_path, row):
     lines = (tmp_path / "recovery.dat").read_text().splitlines()
     lines[1000] = row
     (tmp_path / "recovery.dat").write_text("\n".join(lines) + "\n")
-    assert recovery.main([str(tmp_path)]) == 1
+    assert post.main(["recovery", str(tmp_path)]) == 1
 
 
 def test_garbled_schedule_fails(tmp_path):
     write_run(tmp_path)
     (tmp_path / "recovery.schedule").write_text(
         f"period {PERIOD}\nstart {START}\nbridge 200 us\nstop {STOP}\nreference {REFERENCE}\n")
-    assert recovery.main([str(tmp_path)]) == 1
+    assert post.main(["recovery", str(tmp_path)]) == 1

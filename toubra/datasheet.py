@@ -106,6 +106,13 @@ def worst_entry(spec, entries):
 
 # PLOTS
 
+def chop_period(spec):
+    """The gain bench's output at tt and the start of its last period, at +2 mV/V."""
+    table = read_table(spec / "gain" / "tt" / "gain.dat", ["time", "vout", "emf"], min_rows=100)
+    schedule = read_values(spec / "gain" / "tt" / "gain.schedule", ["period", "start", "stop"])
+    return table["time"], table["vout"], schedule["start"] + 9 * schedule["period"], schedule["period"]
+
+
 def plot_all(root, folder):
     import matplotlib
     matplotlib.use("Agg")
@@ -116,35 +123,29 @@ def plot_all(root, folder):
     spec = root / "build" / "signoff" / "toubra" / "spec"
     made = {}
 
+    def save(figure, axes, key, name, legend=True):
+        axes.grid(True, which="both", alpha=0.3)
+        if legend:
+            axes.legend(fontsize=8)
+        figure.tight_layout()
+        made[key] = folder / name
+        figure.savefig(made[key], dpi=80)
+        plt.close(figure)
+
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         table = read_table(spec / "bandwidth" / corner / "bandwidth.dat", ["frequency", "vout_re", "vout_im", "emf_re", "emf_im"])
         response = np.abs((table["vout_re"] + 1j * table["vout_im"]) / (table["emf_re"] + 1j * table["emf_im"]))
         axes.semilogx(table["frequency"], 20 * np.log10(response), label=CONDITIONS[corner])
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain (dB)")
-    axes.set_ylim(0, 40)
-    axes.set_title("Gain, choppers static, extracted core")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    made["gain"] = folder / "gain_bandwidth.png"
-    figure.savefig(made["gain"], dpi=80)
-    plt.close(figure)
+    axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", ylim=(0, 40), title="Gain, choppers static, extracted core")
+    save(figure, axes, "gain", "gain_bandwidth.png")
 
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         table = read_table(spec / "noise" / corner / "noise.dat", ["frequency", "inoise"])
         axes.loglog(table["frequency"], table["inoise"] * 1e9, label=CONDITIONS[corner])
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (nV/rtHz)")
-    axes.set_title("Input noise, choppers static: an estimate from .noise")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    made["noise"] = folder / "noise.png"
-    figure.savefig(made["noise"], dpi=80)
-    plt.close(figure)
+    axes.set(xlabel="frequency (Hz)", ylabel="input noise (nV/rtHz)", title="Input noise, choppers static: an estimate from .noise")
+    save(figure, axes, "noise", "noise.png")
 
     offsets = root / "build" / "mc" / "offset_ff_cold_extracted" / "spec" / "values.csv"
     if offsets.is_file():
@@ -152,28 +153,17 @@ def plot_all(root, folder):
             values = [float(record["value"]) for record in csv.DictReader(handle) if record["row"] == "offset"]
         figure, axes = plt.subplots(figsize=(6, 3.6))
         axes.hist(values, bins=20)
-        axes.set_xlabel("residual offset magnitude (uV)")
-        axes.set_ylabel("samples")
-        axes.set_title(f"Offset, {len(values)} mismatch samples, ff_cold, extracted core")
-        figure.tight_layout()
-        made["offset"] = folder / "offset_histogram.png"
-        figure.savefig(made["offset"], dpi=80)
-        plt.close(figure)
+        axes.set(xlabel="residual offset magnitude (uV)", ylabel="samples",
+                 title=f"Offset, {len(values)} mismatch samples, ff_cold, extracted core")
+        save(figure, axes, "offset", "offset_histogram.png", legend=False)
 
-    table = read_table(spec / "gain" / "tt" / "gain.dat", ["time", "vout", "emf"], min_rows=100)
-    schedule = read_values(spec / "gain" / "tt" / "gain.schedule", ["period", "start", "stop"])
-    first = schedule["start"] + 9 * schedule["period"]
-    inside = (table["time"] >= first) & (table["time"] <= first + schedule["period"])
+    time, vout, first, period = chop_period(spec)
+    inside = (time >= first) & (time <= first + period)
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    axes.plot((table["time"][inside] - first) * 1e6, table["vout"][inside] * 1e3)
-    axes.set_xlabel("time from the clk_src rising edge (us)")
-    axes.set_ylabel("output (mV)")
-    axes.set_title("One chop period at +2 mV/V, tt, extracted core")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    made["period"] = folder / "chop_period.png"
-    figure.savefig(made["period"], dpi=80)
-    plt.close(figure)
+    axes.plot((time[inside] - first) * 1e6, vout[inside] * 1e3)
+    axes.set(xlabel="time from the clk_src rising edge (us)", ylabel="output (mV)",
+             title="One chop period at +2 mV/V, tt, extracted core")
+    save(figure, axes, "period", "chop_period.png", legend=False)
     return made
 
 
@@ -233,9 +223,7 @@ def build(root="."):
     made = plot_all(root, root / PLOTS)
     spec = root / "build" / "signoff" / "toubra" / "spec"
 
-    table = read_table(spec / "gain" / "tt" / "gain.dat", ["time", "vout", "emf"], min_rows=100)
-    schedule = read_values(spec / "gain" / "tt" / "gain.schedule", ["period", "start", "stop"])
-    settle, droop = edge_settling(table["time"], table["vout"], schedule["start"] + 9 * schedule["period"], schedule["period"], 1)
+    settle, droop = edge_settling(*chop_period(spec), 1)
     ripple = {corner: logged(spec / "gain" / corner / "post.log").get("ripple_mv") for corner in CORNERS}
 
     model_records = root / "build" / "model" / "tt" / "records.json"

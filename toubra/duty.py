@@ -1,16 +1,14 @@
 """Residual input offset against the chop clock's duty cycle, beside the OTA's own offset at .op.
 
-Run as `python3 -m toubra.duty [FOLDER]`, FOLDER defaulting to $SIGNOFF_DIR.
+Run through `python3 -m toubra.post duty [FOLDER]`.
 """
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
-from .data import BenchDataError, print_figures, read_table, read_values
+from .data import BenchDataError, read_table, read_values
 
 COLUMNS = ["time", "vout", "emf", "vx", "ph1", "ph2"]
 FRACTION_TOLERANCE = 0.01  # measured phase fractions against the deck's duty
@@ -27,17 +25,21 @@ def high_fraction(time, level, start, stop):
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
     v = np.concatenate(([np.interp(start, time, level)], level[inside], [np.interp(stop, time, level)]))
-    low, high = np.min(v), np.max(v)
-    if high - low < 1.0:
-        raise BenchDataError(f"the clock swings {high - low:.3g} V only")
-    threshold = 0.5 * (low + high)
+    bottom, top = np.min(v), np.max(v)
+    if top - bottom < 1.0:
+        raise BenchDataError(f"the clock swings {top - bottom:.3g} V only")
+    threshold = 0.5 * (bottom + top)
 
-    above = v > threshold
-    edges = np.nonzero(above[1:] != above[:-1])[0]
-    crossings = t[edges] + (threshold - v[edges]) * (t[edges + 1] - t[edges]) / (v[edges + 1] - v[edges])
-    bounds = np.concatenate(([start], crossings, [stop]))
-    states = above[np.concatenate(([0], edges + 1))]
-    return float(np.sum(np.diff(bounds)[states]) / (stop - start)), int(np.count_nonzero(above[edges + 1]))
+    rising = measure.crossings(t, v, threshold, True)
+    falling = measure.crossings(t, v, threshold, False)
+    high, state, last = 0.0, bool(v[0] > threshold), start
+    for time_at, rises in sorted([(edge, True) for edge in rising] + [(edge, False) for edge in falling]):
+        if state:
+            high += time_at - last
+        state, last = rises, time_at
+    if state:
+        high += stop - last
+    return high / (stop - start), len(rising)
 
 
 def duty(folder):
@@ -98,12 +100,3 @@ def duty(folder):
         "loaded_gain_db": gain_db,
     }
 
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    return print_figures("duty", lambda: duty(folder))
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -28,6 +28,16 @@ def period_means(time, value, start, period, count):
     return np.array([window_mean(time, value, start + k * period, start + (k + 1) * period) for k in range(count)])
 
 
+def crossings(time, value, level, rising):
+    """Times at which value crosses level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = value > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def fundamental_pp(time, value, start, period):
     """Peak-to-peak amplitude of the component at 1/period over one whole period."""
     stop = start + period

@@ -129,14 +129,6 @@ def pseudo_resistance(folder):
     return values["voltage"] / -values["current"]
 
 
-def crossings(time, value, level, rising):
-    """Times at which value crosses level in one direction, linearly interpolated."""
-    above = value > level
-    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def clock_phases(folder):
     """Phase-1 fraction and non-overlap gap over the second period of the clock run."""
     table = read_table(folder / "clock.dat", ["time", "ph1", "ph2", "supply"], min_rows=100)
@@ -145,7 +137,7 @@ def clock_phases(folder):
     if table["time"][-1] < values["stop"] * (1 - 1e-9):
         raise BenchDataError(f"{folder}: clock run ended early")
     level = 0.5 * np.median(table["supply"])
-    edges = {(name, rising): crossings(table["time"], table[name], level, rising)
+    edges = {(name, rising): measure.crossings(table["time"], table[name], level, rising)
              for name in ("ph1", "ph2") for rising in (True, False)}
 
     def next_edge(name, rising, after):

@@ -12,7 +12,9 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .data import BenchDataError, print_figures, read_table, read_values
+from .data import BenchDataError, print_figures, read_logged, read_table, read_values
+from .duty import duty
+from .recovery import recovery
 
 CM_LIMIT = 0.05  # output common mode against vcm at .op, V
 
@@ -179,17 +181,17 @@ def read_operating_points(path):
     return devices
 
 
-def ota_devices(run_netlist, schematic=SCHEMATIC):
-    """Each OTA device of the schematic with the run's core devices on the same nets and model.
+def matching_devices(run_netlist, devices, schematic=SCHEMATIC):
+    """Each named schematic device of the core with the run's core devices on the same nets and model.
 
-    Drain and source are taken as a set, since extraction may swap them.
+    Drain and source are taken as a set, since extraction may swap them. A device found nowhere fails.
     """
     wanted = subcircuit_devices(schematic, "core")
     present = subcircuit_devices(run_netlist, "core")
     matches = {}
-    for device in OTA_DEVICES:
+    for device in devices:
         if device not in wanted:
-            raise BenchDataError(f"{schematic}: no OTA device {device}")
+            raise BenchDataError(f"{schematic}: no device {device}")
         drain, gate, source, body, model = wanted[device]
         found = sorted(name for name, (d, g, s, _, m) in present.items()
                        if g == gate and m == model and {d, s} == {drain, source})
@@ -197,6 +199,10 @@ def ota_devices(run_netlist, schematic=SCHEMATIC):
             raise BenchDataError(f"no device of the run's core on the nets of {device} ({drain} {gate} {source})")
         matches[device] = found
     return matches
+
+
+def ota_devices(run_netlist, schematic=SCHEMATIC):
+    return matching_devices(run_netlist, OTA_DEVICES, schematic)
 
 
 def check_operating_point(folder):
@@ -263,34 +269,18 @@ NOISE_TERMS = ("bridge", "pair", "sinks_sources", "switches", "cascodes", "keepe
 
 
 def core_roles(run_netlist, schematic=SCHEMATIC):
-    """Each MOS of the run's core with its role, found by terminal nets and model as for the .op check."""
-    wanted = subcircuit_devices(schematic, "core")
-    present = subcircuit_devices(run_netlist, "core")
+    """Each MOS of the run's core with its noise role, found as for the .op check."""
     roles = {}
     for role, devices in NOISE_ROLES.items():
-        for device in devices:
-            if device not in wanted:
-                raise BenchDataError(f"{schematic}: no device {device}")
-            drain, gate, source, _, model = wanted[device]
-            for name, (d, g, s, _, m) in present.items():
-                if g == gate and m == model and {d, s} == {drain, source}:
-                    roles[name] = role
+        for instances in matching_devices(run_netlist, devices, schematic).values():
+            roles.update(dict.fromkeys(instances, role))
     return roles
 
 
 def noise_terms(folder):
     """Input-referred density of each group of generators at 20 kHz, in nV/rtHz of bridge EMF."""
     path = folder / "noise_terms.txt"
-    values = {}
-    if path.is_file():
-        for line in path.read_text().splitlines():
-            if "=" not in line:
-                continue
-            name, value = (part.strip() for part in line.split("=", 1))
-            try:
-                values[name] = float(value)
-            except ValueError:
-                raise BenchDataError(f"{path}: unparsed line {line!r}") from None
+    values = read_logged(path)
     for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
         if name not in values:
             raise BenchDataError(f"{path}: no {name}")
@@ -348,7 +338,7 @@ def loop(folder):
 
 
 BENCHES = {function.__name__: function for function in
-           (gain, offset, supply, ripple, power, startup, bandwidth, ota, noise, loop)}
+           (gain, offset, supply, ripple, power, startup, bandwidth, ota, noise, loop, duty, recovery)}
 
 
 def main(argv=None):

@@ -1,13 +1,11 @@
-"""Recovery after a late bridge supply. Run as `python3 -m toubra.recovery [FOLDER]`, default $SIGNOFF_DIR."""
+"""Recovery after a late bridge supply. Run through `python3 -m toubra.post recovery [FOLDER]`."""
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
-from .data import BenchDataError, print_figures, read_table, read_values
+from .data import BenchDataError, read_table, read_values
 
 GAIN = 32.0
 BAND = 0.01  # recovered once every later period mean is this close to the settled value
@@ -99,12 +97,3 @@ def recovery(folder):
         "xp_reference_v": xp_reference,
     }
 
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    return print_figures("recovery", lambda: recovery(folder))
-
-
-if __name__ == "__main__":
-    sys.exit(main())
