@@ -72,44 +72,44 @@ met on the way, with their causes and fixes, are in doc/notes.
 
 The datasheet, doc/datasheet.md, gives every row at every corner with its run, the conditions of use,
 the behavioural model's figures and the main curves. `make datasheet` builds it from the latest runs.
-The short summary below comes from one `make signoff` (`signoff run` of signoff/toubra.toml and then
-signoff/core.toml) on the extracted core, with the bias, clocks and network as schematics and the
-kit's hv MOS models and wcs/bcs passives as the corners set them. signoff labels these rows "on the
+The short summary below comes from one `make signoff` on 2026-12-22 (`signoff run` of
+signoff/toubra.toml and then signoff/core.toml) on the extracted core, with the bias, clocks and
+network as schematics and the kit's hv MOS models and wcs/bcs passives as the corners set them. signoff labels these rows "on the
 schematic" because three of the four blocks are schematics; each run's cells.spice holds the core's
 merged extraction. Mismatch rows ran 10 fixed-seed samples at tt, ss_hot and ff_cold, none lost.
 Noise is an estimate from .noise with the choppers static.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| function_tt (chopped gain, -2 to +2 mV/V) | 29.1 to 31.1 dB | 30.07 dB | tt | met |
-| function (the same, every corner) | 29.1 to 31.1 dB | 30.07 dB | ss_hot | met |
-| gain | 29.8 to 30.4 dB | 30.07 dB | ss_hot | met |
-| bandwidth | at least 120 kHz | 504 kHz | ss_hot | met |
-| offset | at most 50 uV | 2.20 uV | tt sample 1 | met |
-| offset_supply | at most 10 uV | 0.047 uV | ss_hot sample 3 | met |
-| ripple | at most 20 uV | 0.042 uV | ff_cold sample 5 | met |
-| noise | at most 35 nV/rtHz | 21.3 nV/rtHz | ss_hot | met |
-| power | at most 600 uW | 351 uW | tt | met |
-| ota_gain | at least 70 dB | 103 dB | ss_hot | met |
-| stability_dm | at least 60 deg | 87.7 deg | ff_cold | met |
-| stability_cm | at least 45 deg | 81.3 deg | ff_cold | met |
-| startup | at most 1000 us | 105 us | every corner | met |
-| model (model gain minus transistor gain) | -0.2 to 0.2 dB | +0.034 dB | ss_hot | met |
-| noise_stretch (stretch) | at most 25 nV/rtHz | 21.3 nV/rtHz | ss_hot | met |
-| ripple_stretch (stretch) | at most 5 uV | 0.042 uV | ff_cold sample 5 | met |
-| output_ripple (reported) | none | 0.16 mV | ss_hot | reported |
+| Row | Limit | Worst figure | Where | View | Run folder (under build/signoff/toubra/spec) | Status |
+|---|---|---|---|---|---|---|
+| function_tt (chopped gain, -2 to +2 mV/V) | 29.1 to 31.1 dB | 30.07 dB | tt | extracted | gain/tt | met |
+| function (the same, every corner) | 29.1 to 31.1 dB | 30.07 dB | ss_hot | extracted | gain/ss_hot | met |
+| gain | 29.8 to 30.4 dB | 30.07 dB | ss_hot | extracted | gain/ss_hot | met |
+| bandwidth | at least 120 kHz | 504 kHz | ss_hot | extracted | bandwidth/ss_hot | met |
+| offset | at most 50 uV | 2.20 uV | tt sample 1 | extracted | offset/tt_sample_1 | met |
+| offset_supply | at most 10 uV | 0.047 uV | ss_hot sample 3 | extracted | supply/ss_hot_sample_3 | met |
+| ripple | at most 20 uV | 0.042 uV | ff_cold sample 5 | extracted | ripple/ff_cold_sample_5 | met |
+| noise (estimate from .noise) | at most 35 nV/rtHz | 21.3 nV/rtHz | ss_hot | extracted | noise/ss_hot | met |
+| power | at most 600 uW | 351 uW | tt | extracted | power/tt | met |
+| ota_gain | at least 70 dB | 103 dB | ss_hot | extracted | ota/ss_hot | met |
+| stability_dm | at least 60 deg | 87.7 deg | ff_cold | extracted | loop/ff_cold | met |
+| stability_cm | at least 45 deg | 81.3 deg | ff_cold | extracted | loop/ff_cold | met |
+| startup | at most 1000 us | 105 us | every corner | extracted | startup/tt | met |
+| model (model gain minus transistor gain) | -0.2 to 0.2 dB | +0.034 dB | ss_hot | model against extracted | model/ss_hot | met |
+| noise_stretch (stretch) | at most 25 nV/rtHz | 21.3 nV/rtHz | ss_hot | extracted | noise/ss_hot | met |
+| ripple_stretch (stretch) | at most 5 uV | 0.042 uV | ff_cold sample 5 | extracted | ripple/ff_cold_sample_5 | met |
+| output_ripple (reported) | none | 0.16 mV | ss_hot | extracted | gain/ss_hot | reported |
 
 Both configurations end with SIGNOFF PASS.
 
 The core's own configuration passes DRC with zero errors and LVS, and holds these rows on the
 extracted core:
 
-| Row | Limit | Figure |
-|---|---|---|
-| ota_gain (ss_hot, schematic bias and network around it) | at least 70 dB | 103 dB |
-| clock_coupling (ph1 and ph2b positive, ph2 and ph1b negative, xp minus xn) | at most 40 aF | 0 aF, no such capacitor extracted |
-| coupling_xp_fp, coupling_xn_fn | at most 2 fF | 0.011 fF, 0.024 fF |
-| coupling_xp_fn, coupling_xn_fp | at most 2 fF | 0.0015 fF, 0.014 fF |
+| Row | Limit | Figure | View | Run folder (under build/signoff/core/spec) |
+|---|---|---|---|---|
+| ota_gain (ss_hot, schematic bias and network around it) | at least 70 dB | 103 dB | extracted (Magic) | ota/ss_hot |
+| clock_coupling (ph1 and ph2b positive, ph2 and ph1b negative, xp minus xn) | at most 40 aF | 0 aF, no such capacitor extracted | extracted (Magic) | coupling/tt |
+| coupling_xp_fp, coupling_xn_fn | at most 2 fF | 0.011 fF, 0.024 fF | extracted (Magic) | coupling/tt |
+| coupling_xp_fn, coupling_xn_fp | at most 2 fF | 0.0015 fF, 0.014 fF | extracted (Magic) | coupling/tt |
 
 Three planted faults are caught: the network's fp and fn swapped at the top level (function_tt), the
 clock driver's ph1b buffer fed from drive1 instead of drive1b, which shorts the output chopper's N quad

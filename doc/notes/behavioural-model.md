@@ -32,6 +32,13 @@ merged extraction):
 | duty, gap | benches/model_clock.sp | ph1 and ph2 crossings over the second period of a chopped run |
 | charge offset | benches/gain.sp | intercept of the transistor gain run at -0.5 and +0.5 mV/V |
 
+The first capacitance deck held every terminal of the core, which left the common-mode control line
+without a DC path, and borrowed the bench harness, whose bridge and ADC nodes then floated. Its .op
+failed. The deck now holds ctrl at its operating point too and drives clk and iref directly.
+
+Debian's Verilator 5.032 stops on a WIDTHTRUNC warning where an associative array's exists() is used
+as a condition, which 5.046 accepts. The testbench compares the result with 0, so both build it.
+
 It then runs the model through the gain bench's schedule and prints the model gain minus the
 transistor gain. The model has no chopper-edge spike, so it reads about 0.03 dB high.
 
