@@ -2,7 +2,8 @@
 
 The second circuit fault had to change a figure that the model takes from the blocks, so an OTA gain
 fault was wanted, in a block that stays a schematic in the extracted run. A sizing slip of the N
-cascode bias diode (xnd in spice/bias.spice) was tried first, on the extracted core at ss_hot:
+cascode bias diode (xnd in spice/bias.spice) was tried first, with the ota bench on patched copies at
+ss_hot on the extracted core (runs not kept):
 
 | Slip | ota.gain_db | What the ota bench does |
 |---|---|---|
