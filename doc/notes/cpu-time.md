@@ -39,7 +39,10 @@ and 117 min of CPU time: the tests (64 s),
 `make layout pex`, signoff/core.toml and signoff/toubra.toml with the model bench and both circuit
 faults. On a 2-core machine that is about an hour, inside the 120 minutes that CI has. The ripple
 bench remains the largest cost, because its 20 ns maximum step for the 420 kHz ripple holds over all
-10 chop periods. An earlier clean-clone run, before the model, took 12 min 29 s and 88 min.
+10 chop periods. The last clean-clone run, in a temporary folder with nothing beside it (so signoff
+had no locked limits to compare and marked that check not applicable), took 15 min 35 s and 99 min
+with the machine otherwise idle. An earlier clean-clone run, before the model, took 12 min 29 s and
+88 min.
 
 In the same clone, `make model CORNER=tt JOBS=8` took 4 min 41 s of wall time and 11 min of CPU time:
 the model bench (about 2 min), three ripple runs, nine duty runs and 17 s of model records.
