@@ -1,6 +1,7 @@
 TOUBRA closed-loop bandwidth, choppers static
 .include spice/toubra.spice
 .include benches/harness.spice
+.include benches/pins.inc
 .options method=gear reltol=1e-4 noopiter itl1=500 itl2=500
 
 * clk held high keeps every chopper in phase 1
@@ -10,7 +11,7 @@ VCLK clk_src 0 0
 VIMB imb vbr 0 ac 2
 IREF vdd_dut iref 5u
 
-XDUT vdd_dut 0 inp inn outp outn clk iref toubra
+XDUT vdd_dut 0 inp inn outp outn clk iref g1 g0 rst toubra
 
 .control
 set prefix = xdut

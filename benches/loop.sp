@@ -1,15 +1,17 @@
 TOUBRA differential and common-mode loop gain, choppers static
 .include spice/toubra.spice
 .include benches/harness.spice
+.include benches/pins.inc
 .options method=gear reltol=1e-4 noopiter itl1=500 itl2=500
 
 * The top wired as toubra, with the DM loop opened between the core and the network at fp/fn
 * and the CM loop opened at the CMFB control node.
-.subckt toubra_opened vdd vss inp inn outp outn clk iref fpc fnc fpl fnl ctrl ctrlg
+.subckt toubra_opened vdd vss inp inn outp outn clk iref g1 g0 rst fpc fnc fpl fnl ctrl ctrlg
 XBIAS vdd vss iref vbp vbpc vbnc vbn vcm bias
-XCLOCKS vdd vss clk ph1 ph1b ph2 ph2b clocks
+XCLOCKS vdd vss clk rst ph1 ph1b ph2 ph2b clocks
 XCORE vdd vss inp inn ap an xp xn fpc fnc outp outn ph1 ph1b ph2 ph2b vbp vbpc vbnc vbn vcm ctrl ctrlg core
-XNETWORK ap an xp xn fpl fnl vdd vss vbn network
+XDECODER vdd vss g1 g0 en1 en1b en2 en2b en4 en4b decoder
+XNETWORK ap an xp xn fpl fnl outp outn vcm rst en1 en1b en2 en2b en4 en4b vdd vss vbn network
 .ends toubra_opened
 
 * clk held high keeps every chopper in phase 1
@@ -19,7 +21,7 @@ VCLK clk_src 0 0
 VIMB imb vbr 0
 IREF vdd_dut iref 5u
 
-XDUT vdd_dut 0 inp inn outp outn clk iref fpc fnc fpl fnl ctrl ctrlg toubra_opened
+XDUT vdd_dut 0 inp inn outp outn clk iref g1 g0 rst fpc fnc fpl fnl ctrl ctrlg toubra_opened
 
 * PROBES
 VZP fpl fpc 0 ac 0

@@ -1,6 +1,7 @@
 TOUBRA chopper phases for the behavioural model
 .include spice/toubra.spice
 .include benches/harness.spice
+.include benches/pins.inc
 .options method=gear reltol=1e-4 noopiter itl1=500 itl2=500
 .param tchop=50u tstart=5u tstop=110u
 .csparam tchop=tchop tstart=tstart tstop=tstop
@@ -12,7 +13,7 @@ VIMB imb vbr 0
 IREF vdd_dut iref 5u
 
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xp)={vdd/2} v(xdut.xn)={vdd/2} v(xdut.fp)={vdd/2} v(xdut.fn)={vdd/2}
-XDUT vdd_dut 0 inp inn outp outn clk iref toubra
+XDUT vdd_dut 0 inp inn outp outn clk iref g1 g0 rst toubra
 
 .control
 set wr_singlescale

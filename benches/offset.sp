@@ -1,6 +1,7 @@
 TOUBRA residual input offset
 .include spice/toubra.spice
 .include benches/harness.spice
+.include benches/pins.inc
 .options method=gear reltol=1e-4 noopiter itl1=500 itl2=500
 
 * SCHEDULE
@@ -18,7 +19,7 @@ IREF vdd_dut iref 5u
 * The .op of a mismatch sample can miss from zero, so the floating inputs and the outputs start at
 * mid-rail.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xp)={vdd/2} v(xdut.xn)={vdd/2} v(xdut.fp)={vdd/2} v(xdut.fn)={vdd/2}
-XDUT vdd_dut 0 inp inn outp outn clk iref toubra
+XDUT vdd_dut 0 inp inn outp outn clk iref g1 g0 rst toubra
 
 .control
 set wr_singlescale

@@ -1,6 +1,7 @@
 TOUBRA recovery from a bridge supply that ramps after vdd
 .include spice/toubra.spice
 .include benches/harness.spice
+.include benches/pins.inc
 .options method=gear reltol=1e-4 noopiter itl1=500 itl2=500
 
 * SCHEDULE
@@ -17,7 +18,7 @@ VIMB imb vbr PWL(0 0 {tramp} {4m*vdd}) td={tbridge}
 
 IREF vdd_dut iref PWL(0 0 {tramp} 5u)
 
-XDUT vdd_dut 0 inp inn outp outn clk iref toubra
+XDUT vdd_dut 0 inp inn outp outn clk iref g1 g0 rst toubra
 
 .control
 set wr_singlescale

@@ -1,4 +1,4 @@
-.subckt clocks vdd vss clk ph1 ph1b ph2 ph2b
+.subckt clocks vdd vss clk rst ph1 ph1b ph2 ph2b
 
 * INPUT BUFFER
 * The pull-up of the first inverter is kept weak so that clk_bar rises late by about

@@ -1,4 +1,4 @@
-.subckt network ap an xp xn fp fn vdd vss vbn
+.subckt network ap an xp xn fp fn outp outn vcm rst en1 en1b en2 en2b en4 en4b vdd vss vbn
 
 * INPUT CAPACITORS
 * Each Cin is one 8 pF plate rather than 32 unit cells, because every cap_cmim carries a 55 mOhm series resistor
@@ -9,8 +9,51 @@ xcin_p xp ap cap_cmim w=73u l=73u $ 8005 fF with the 40 aF/um edge term
 xcin_n xn an cap_cmim w=73u l=73u $ 8005 fF with the 40 aF/um edge term
 
 * FEEDBACK CAPACITORS
-xcfb_p xp fp cap_cmim w=12.86u l=12.86u $ 250.1 fF with the kit's 40 aF/um edge term
-xcfb_n xn fn cap_cmim w=12.86u l=12.86u $ 250.1 fF with the kit's 40 aF/um edge term
+* A 125 fF unit is always in, and banks of one, two and four units are added for gains 32, 16 and 8. Each bank
+* is one plate, because every cap_cmim brings a series resistor onto xp (see the note on Cin). Top plates stay on
+* xp/xn, so no switch touches the islands. A bank that is out has its bottom plate on vss and adds to Cp.
+xcfb_p xp fp cap_cmim w=9.08u l=9.08u $ 125.1 fF, Cin/64 with the edge term
+xbank1_p xp bank1_p cap_cmim w=9.08u l=9.08u $ one unit
+xbank2_p xp bank2_p cap_cmim w=12.86u l=12.86u $ two units, 250.2 fF
+xbank4_p xp bank4_p cap_cmim w=18.21u l=18.21u $ four units, 500.3 fF
+xcfb_n xn fn cap_cmim w=9.08u l=9.08u $ as xcfb_p
+xbank1_n xn bank1_n cap_cmim w=9.08u l=9.08u $ as xbank1_p
+xbank2_n xn bank2_n cap_cmim w=12.86u l=12.86u $ as xbank2_p
+xbank4_n xn bank4_n cap_cmim w=18.21u l=18.21u $ as xbank4_p
+
+* BANK SWITCHES
+* A transmission gate joins the bottom plate to fp/fn, and an NMOS grounds it when the bank is out. The gates
+* move only with g1 g0, so their charge lands once on driven nodes.
+xbank1_p_n bank1_p en1 fp vss sg13_hv_nmos w=1u l=0.45u ng=1 $ a few kOhm, ns against 125 fF
+xbank1_p_p bank1_p en1b fp vdd sg13_hv_pmos w=2u l=0.45u ng=1 $ twice n for mid-rail
+xbank1_p_off bank1_p en1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ holds the plate only
+xbank2_p_n bank2_p en2 fp vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as bank 1
+xbank2_p_p bank2_p en2b fp vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xbank2_p_off bank2_p en2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xbank4_p_n bank4_p en4 fp vss sg13_hv_nmos w=2u l=0.45u ng=1 $ twice bank 1 for 500 fF
+xbank4_p_p bank4_p en4b fp vdd sg13_hv_pmos w=4u l=0.45u ng=1
+xbank4_p_off bank4_p en4b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xbank1_n_n bank1_n en1 fn vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as the p side
+xbank1_n_p bank1_n en1b fn vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xbank1_n_off bank1_n en1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xbank2_n_n bank2_n en2 fn vss sg13_hv_nmos w=1u l=0.45u ng=1
+xbank2_n_p bank2_n en2b fn vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xbank2_n_off bank2_n en2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xbank4_n_n bank4_n en4 fn vss sg13_hv_nmos w=2u l=0.45u ng=1
+xbank4_n_p bank4_n en4b fn vdd sg13_hv_pmos w=4u l=0.45u ng=1
+xbank4_n_off bank4_n en4b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* RESET SWITCHES
+* While rst is high every plate of Cin and Cfb sits at vcm, so neither capacitor holds charge when it falls,
+* and the outputs are held together because nothing else holds their difference in the gap state. NMOS alone
+* serves, since every node is near mid-rail. The island switches are small to keep their charge off xp/xn.
+xreset_ap ap rst vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ with xreset_xp empties 8 pF in under 1 us
+xreset_an an rst vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as xreset_ap
+xreset_xp xp rst vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ minimum, 0.1 fC of channel charge
+xreset_xn xn rst vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ as xreset_xp
+xreset_fp fp rst vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ up to 1 pF of Cfb
+xreset_fn fn rst vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as xreset_fp
+xreset_out outp rst outn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ outputs held together, CMFB keeps the level
 
 * BIAS CURRENTS
 xreference_1 bias_p vbn reference_1 vss sg13_hv_nmos w=0.3u l=10u ng=1 $ four in series take 1/90 of the 5 uA sink unit
@@ -88,7 +131,13 @@ Cwire_fn fn vss 10f $ routing from the feedback chopper
 * nominal). Each plate is 1.2 um wider than its capacitor after the 0.6 um Metal5 enclosure.
 Cbottom_ap ap vss 47f $ one 74.2 um plate, 39 fF area and 8 fF outline
 Cbottom_an an vss 47f $ one 74.2 um plate, 39 fF area and 8 fF outline
-Cbottom_fp fp vss 3f $ one plate, 1.4 fF area and 1.5 fF edge
-Cbottom_fn fn vss 3f $ one plate, 1.4 fF area and 1.5 fF edge
+Cbottom_fp fp vss 2f $ unit plate, 0.7 fF area and 1.1 fF edge
+Cbottom_fn fn vss 2f $ unit plate, 0.7 fF area and 1.1 fF edge
+Cbottom_bank1_p bank1_p vss 7f $ unit plate 2 fF and 5 fF of routing to the switches
+Cbottom_bank2_p bank2_p vss 8f $ 14.1 um plate 3 fF and routing
+Cbottom_bank4_p bank4_p vss 10f $ 19.4 um plate 5 fF and routing
+Cbottom_bank1_n bank1_n vss 7f $ as the p side
+Cbottom_bank2_n bank2_n vss 8f
+Cbottom_bank4_n bank4_n vss 10f
 
 .ends network
