@@ -15,7 +15,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 VIEW_FLAG = $(if $(filter schematic,$(VIEW)),--schematic,)
 
 .PHONY: deps sim ripple mc check-mc budget test signoff layout pex picture check-corner check-view \
-	recovery duty model datasheet
+	recovery duty model datasheet track
 
 deps: build/.deps
 
@@ -99,6 +99,11 @@ MODEL_OUT = build/model/$(CORNER)
 RECOVERY_OUT = build/runs/recovery/$(CORNER)$(if $(filter schematic,$(VIEW)),_schematic,)
 recovery: deps check-corner check-view $(if $(filter extracted,$(VIEW)),pex,)
 	signoff sim $(RECORDS) recovery --corner $(CORNER) $(VIEW_FLAG) --out $(RECOVERY_OUT)
+
+# Track time of a sampling ADC whose capacitors are reset to mid-scale, at gains 8 and 64
+TRACK_OUT = build/runs/track/$(CORNER)
+track: deps check-corner pex
+	signoff sim $(RECORDS) track --corner $(CORNER) --at gain=8,64 -j $(JOBS) --out $(TRACK_OUT)
 
 # Long records on the behavioural model, with the transistor ripple and duty points beside them.
 # Each --out folder is emptied by signoff first.

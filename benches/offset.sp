@@ -24,11 +24,12 @@ XDUT vdd_dut 0 inp inn outp outn clk iref g1 g0 rst toubra
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(imb) v(vbr)
+save v(outp) v(outn) v(imb) v(vbr) v(clk)
 tran 10n $&tstop 0 50n
 let vout = v(outp)-v(outn)
 let emf = (v(imb)-v(vbr))/2
-wrdata offset.dat vout emf
+let clock = v(clk)
+wrdata offset.dat vout emf clock
 echo "period $&tchop" > offset.schedule
 echo "start $&tstart" >> offset.schedule
 echo "stop $&tstop" >> offset.schedule

@@ -61,6 +61,68 @@ def test_fundamental_of_square_wave():
     assert measure.fundamental_pp(time, value, PERIOD, PERIOD) == pytest.approx(2 * 4 * 0.001 / np.pi, rel=1e-3)
 
 
+def test_fundamental_over_two_periods_is_not_doubled():
+    time, value = chopped_wave(0.2, 0.001)
+    assert measure.fundamental_pp(time, value, PERIOD, PERIOD, 2) == pytest.approx(2 * 4 * 0.001 / np.pi, rel=1e-3)
+
+
+# HALF-PERIOD DIFFERENCE
+
+def clocked_wave(step, tilt, periods=4, start=5e-6, points=2000):
+    """Clock low in the first half of each period from start, high in the second.
+
+    The output steps by step between the halves (high half above) and carries a 20 kHz cosine of
+    tilt volts that is zero at the middle of each half.
+    """
+    time = np.linspace(0.0, start + periods * PERIOD, periods * points + 1)
+    phase = ((time - start) % PERIOD) / PERIOD
+    high = (phase >= 0.5) & (time >= start)
+    clock = np.where(high, 3.3, 0.0)
+    value = 1.65 + np.where(high, step / 2, -step / 2) + tilt * np.cos(2 * np.pi * (time - start) / PERIOD)
+    return time, value, clock, start
+
+
+@pytest.mark.parametrize("step", [1.9e-3, -1.9e-3])
+def test_half_period_difference_keeps_sign_and_size(step):
+    time, value, clock, start = clocked_wave(step, 0.5e-3)
+    difference = measure.half_period_difference(time, value, clock, start + PERIOD, PERIOD, 2, PERIOD / 4)
+    assert difference == pytest.approx(step, rel=1e-3)
+
+
+def test_square_and_cosine_give_known_fundamental():
+    time, value, clock, start = clocked_wave(1.0e-3, 0.5e-3)
+    amplitude = np.hypot(4 / np.pi * 0.5e-3, 0.5e-3)
+    assert measure.fundamental_pp(time, value, start + PERIOD, PERIOD, 2) == pytest.approx(2 * amplitude, rel=1e-3)
+
+
+def test_half_period_difference_samples_after_the_edge():
+    """A step that starts 10 us after each edge is missed at 5 us and seen at 15 us."""
+    time, value, clock, start = clocked_wave(0.0, 0.0)
+    late = ((time - start) % (PERIOD / 2)) >= 10e-6
+    value = value + np.where(late & (clock > 1), 1e-3, 0.0)
+    assert measure.half_period_difference(time, value, clock, start + PERIOD, PERIOD, 2, 5e-6) == pytest.approx(0.0, abs=1e-9)
+    assert measure.half_period_difference(time, value, clock, start + PERIOD, PERIOD, 2, 15e-6) == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_half_period_difference_without_clock_edges_fails():
+    time, value, _, start = clocked_wave(1e-3, 0.0)
+    with pytest.raises(BenchDataError):
+        measure.half_period_difference(time, value, np.zeros_like(time), start + PERIOD, PERIOD, 2, PERIOD / 4)
+
+
+def test_half_period_difference_with_missing_edge_fails():
+    time, value, clock, start = clocked_wave(1e-3, 0.0)
+    clock[(time > start + 1.4 * PERIOD) & (time < start + 2.1 * PERIOD)] = 0.0
+    with pytest.raises(BenchDataError):
+        measure.half_period_difference(time, value, clock, start + PERIOD, PERIOD, 2, PERIOD / 4)
+
+
+def test_half_period_difference_beyond_run_fails():
+    time, value, clock, start = clocked_wave(1e-3, 0.0, periods=3)
+    with pytest.raises(BenchDataError):
+        measure.half_period_difference(time, value, clock, start + 2 * PERIOD, PERIOD, 2, PERIOD / 4)
+
+
 # GAIN AND WORST OF TWO
 
 def test_gain_in_either_order():

@@ -23,14 +23,22 @@ def write_table(path, columns):
     np.savetxt(path, rows, header=" ".join(names), comments="")
 
 
-def chopped_run(folder, bench, levels, gain, offset=0.0, ripple=0.0, periods=None):
-    """Output = gain * (emf + offset) with a chop-rate square wave; levels maps period to EMF."""
+def chopped_run(folder, bench, levels, gain, offset=0.0, ripple=0.0, periods=None, clock=True):
+    """Output = gain * (emf + offset) with a chop-rate square wave; levels maps period to EMF.
+
+    As on the benches, clk is low in the first half of each period from START, where the square
+    wave is at +ripple.
+    """
     periods = periods or len(levels)
     time = np.linspace(0.0, START + periods * PERIOD, 40 * 2000 + 1)
     index = np.clip(((time - START) // PERIOD).astype(int), 0, periods - 1)
     emf = np.array([levels[k] for k in index])
-    square = np.where(((time - START) % PERIOD) < PERIOD / 2, 1.0, -1.0)
-    write_table(folder / f"{bench}.dat", {"time": time, "vout": gain * (emf + offset) + ripple * square, "emf": emf})
+    first_half = ((time - START) % PERIOD) < PERIOD / 2
+    square = np.where(first_half, 1.0, -1.0)
+    columns = {"time": time, "vout": gain * (emf + offset) + ripple * square, "emf": emf}
+    if clock:
+        columns["clock"] = np.where(first_half | (time < START), 0.0, 3.3)
+    write_table(folder / f"{bench}.dat", columns)
     write_schedule(folder, bench, time[-1])
 
 
@@ -56,6 +64,34 @@ def test_gain_with_swapped_output_fails(tmp_path):
 def test_offset_keeps_magnitude_of_either_sign(tmp_path, offset):
     chopped_run(tmp_path, "offset", [0, 0, 0, 0, 0, 1.65e-3, 1.65e-3], 32.0, offset=offset, ripple=5e-3)
     assert post.offset(tmp_path)["offset_uv"] == pytest.approx(20.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("ripple", [1e-3, -1e-3])
+def test_offset_ripple_and_half_difference(tmp_path, ripple):
+    """A square wave of +-1 mV gives 8/pi mV of fundamental and 2 mV between the halves."""
+    chopped_run(tmp_path, "offset", [0, 0, 0, 0, 0, 1.65e-3, 1.65e-3], 32.0, offset=20e-6, ripple=ripple)
+    figures = post.offset(tmp_path)
+    assert figures["ripple_mv"] == pytest.approx(8 / np.pi, rel=1e-3)
+    assert figures["half_difference_mv"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_offset_ripple_comes_from_the_balanced_periods(tmp_path):
+    """The imbalance step in period 5 must not reach the ripple figures."""
+    chopped_run(tmp_path, "offset", [0, 0, 0, 0, 0, 1.65e-3, 1.65e-3], 32.0, ripple=0.5e-3)
+    figures = post.offset(tmp_path)
+    assert figures["ripple_mv"] == pytest.approx(4 / np.pi, rel=1e-3)
+    assert figures["half_difference_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_offset_without_clock_fails(tmp_path):
+    chopped_run(tmp_path, "offset", [0, 0, 0, 0, 0, 1.65e-3, 1.65e-3], 32.0, ripple=1e-3, clock=False)
+    assert post.main(["offset", str(tmp_path)]) == 1
+
+
+def test_offset_with_garbled_clock_fails(tmp_path):
+    shutil.copy(CASES / "garbled_clock_offset.dat", tmp_path / "offset.dat")
+    write_schedule(tmp_path, "offset", 355e-6)
+    assert post.main(["offset", str(tmp_path)]) == 1
 
 
 def supply_runs(folder, low_offset, high_offset, gain=32.0):

@@ -38,17 +38,51 @@ def crossings(time, value, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def fundamental_pp(time, value, start, period):
-    """Peak-to-peak amplitude of the component at 1/period over one whole period."""
-    stop = start + period
-    grid = np.linspace(start, stop, 4097)
+def fundamental_pp(time, value, start, period, count=1):
+    """Peak-to-peak amplitude of the component at 1/period over count whole periods."""
+    stop = start + count * period
+    grid = np.linspace(start, stop, 4096 * count + 1)
     samples = np.interp(grid, time, value)
     if time[0] > start or time[-1] < stop:
         raise BenchDataError("ripple window lies outside the run")
     phasor = np.exp(-2j * np.pi * (grid - start) / period)
     integrand = samples * phasor
-    coefficient = 2.0 * np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(grid)) / period
+    coefficient = 2.0 * np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(grid)) / (stop - start)
     return 2.0 * abs(coefficient)
+
+
+def half_period_difference(time, value, clock, start, period, count, delay):
+    """Mean of value at delay after each rising clock edge minus that after each falling edge.
+
+    Each of the count whole periods from start must hold one edge of either direction. Edges are
+    taken from a quarter period early, so that an edge at the start itself counts whichever side of
+    it the interpolation lands. The clock is sliced at the middle of its swing.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    first, stop = start - period / 4, start + count * period - period / 4
+    if not 0 < delay < period / 2:
+        raise BenchDataError(f"sampling delay {delay} s is not inside a half period")
+    if time[0] > first or time[-1] < stop + period / 4 + delay:
+        raise BenchDataError("sampling window lies outside the run")
+    if np.ptp(clock) <= 0:
+        raise BenchDataError("the clock does not move")
+    level = 0.5 * (np.min(clock) + np.max(clock))
+
+    samples = {}
+    for rising in (True, False):
+        edges = crossings(time, clock, level, rising)
+        edges = edges[(edges >= first) & (edges < stop)]
+        if len(edges) != count:
+            raise BenchDataError(f"{len(edges)} {'rising' if rising else 'falling'} clock edges in {count} periods")
+        if len(edges) > 1 and np.max(np.abs(np.diff(edges) - period)) > 0.01 * period:
+            raise BenchDataError("clock edges are not one period apart")
+        samples[rising] = (edges, np.interp(edges + delay, time, value))
+    edges = np.sort(np.concatenate([samples[True][0], samples[False][0]]))
+    if np.min(np.diff(edges)) <= delay:
+        raise BenchDataError("a sampling instant lies beyond the next clock edge")
+    return float(np.mean(samples[True][1]) - np.mean(samples[False][1]))
 
 
 def gain_between(out_low, out_high, in_low, in_high):

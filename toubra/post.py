@@ -15,8 +15,10 @@ from . import measure
 from .data import BenchDataError, print_figures, read_logged, read_table, read_values
 from .duty import duty
 from .recovery import recovery
+from .track import track
 
 CM_LIMIT = 0.05  # output common mode against vcm at .op, V
+SAMPLE_DELAY = 12.5e-6  # datasheet's ADC sampling instant after each clk edge
 
 
 def schedule(folder, bench, table):
@@ -50,11 +52,17 @@ def gain(folder):
 
 
 def offset(folder):
-    _, _, _, mean = chopped(folder, "offset")
+    """Offset over the two balanced periods, with the output ripple that the same periods show."""
+    table, period, start, mean = chopped(folder, "offset")
     balanced = mean("vout", 3, 2)
     stepped = mean("vout", 6)
     gain_ratio = measure.gain_between(balanced, stepped, mean("emf", 3, 2), mean("emf", 6))
-    return {"offset_uv": abs(balanced / gain_ratio) * 1e6, "loaded_gain_db": measure.to_db(gain_ratio)}
+    clock = read_table(folder / "offset.dat", ["time", "clock"], min_rows=100)["clock"]
+    ripple = measure.fundamental_pp(table["time"], table["vout"], start + 3 * period, period, 2)
+    difference = measure.half_period_difference(table["time"], table["vout"], clock, start + 3 * period, period, 2,
+                                                SAMPLE_DELAY)
+    return {"offset_uv": abs(balanced / gain_ratio) * 1e6, "loaded_gain_db": measure.to_db(gain_ratio),
+            "ripple_mv": ripple * 1e3, "half_difference_mv": abs(difference) * 1e3}
 
 
 def supply(folder):
@@ -338,7 +346,7 @@ def loop(folder):
 
 
 BENCHES = {function.__name__: function for function in
-           (gain, offset, supply, ripple, power, startup, bandwidth, ota, noise, loop, duty, recovery)}
+           (gain, offset, supply, ripple, power, startup, bandwidth, ota, noise, loop, duty, recovery, track)}
 
 
 def main(argv=None):
