@@ -28,20 +28,20 @@ xbank1_p_n bank1_p en1 fp vss sg13_hv_nmos w=1u l=0.45u ng=1 $ a few kOhm, ns ag
 xbank1_p_p bank1_p en1b fp vdd sg13_hv_pmos w=2u l=0.45u ng=1 $ twice n for mid-rail
 xbank1_p_off bank1_p en1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ holds the plate only
 xbank2_p_n bank2_p en2 fp vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as bank 1
-xbank2_p_p bank2_p en2b fp vdd sg13_hv_pmos w=2u l=0.45u ng=1
-xbank2_p_off bank2_p en2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xbank2_p_p bank2_p en2b fp vdd sg13_hv_pmos w=2u l=0.45u ng=1 $ as bank 1
+xbank2_p_off bank2_p en2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as xbank1_p_off
 xbank4_p_n bank4_p en4 fp vss sg13_hv_nmos w=2u l=0.45u ng=1 $ twice bank 1 for 500 fF
-xbank4_p_p bank4_p en4b fp vdd sg13_hv_pmos w=4u l=0.45u ng=1
-xbank4_p_off bank4_p en4b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xbank4_p_p bank4_p en4b fp vdd sg13_hv_pmos w=4u l=0.45u ng=1 $ twice bank 1
+xbank4_p_off bank4_p en4b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as xbank1_p_off
 xbank1_n_n bank1_n en1 fn vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as the p side
-xbank1_n_p bank1_n en1b fn vdd sg13_hv_pmos w=2u l=0.45u ng=1
-xbank1_n_off bank1_n en1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xbank2_n_n bank2_n en2 fn vss sg13_hv_nmos w=1u l=0.45u ng=1
-xbank2_n_p bank2_n en2b fn vdd sg13_hv_pmos w=2u l=0.45u ng=1
-xbank2_n_off bank2_n en2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xbank4_n_n bank4_n en4 fn vss sg13_hv_nmos w=2u l=0.45u ng=1
-xbank4_n_p bank4_n en4b fn vdd sg13_hv_pmos w=4u l=0.45u ng=1
-xbank4_n_off bank4_n en4b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xbank1_n_p bank1_n en1b fn vdd sg13_hv_pmos w=2u l=0.45u ng=1 $ as xbank1_p_p
+xbank1_n_off bank1_n en1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as xbank1_p_off
+xbank2_n_n bank2_n en2 fn vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as xbank2_p_n
+xbank2_n_p bank2_n en2b fn vdd sg13_hv_pmos w=2u l=0.45u ng=1 $ as xbank2_p_p
+xbank2_n_off bank2_n en2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as xbank2_p_off
+xbank4_n_n bank4_n en4 fn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ as xbank4_p_n
+xbank4_n_p bank4_n en4b fn vdd sg13_hv_pmos w=4u l=0.45u ng=1 $ as xbank4_p_p
+xbank4_n_off bank4_n en4b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as xbank4_p_off
 
 * RESET SWITCHES
 * While rst is high every plate of Cin and Cfb sits at vcm, so neither capacitor holds charge when it falls,

@@ -28,8 +28,10 @@ def input_share(parameters):
 
 # GAIN
 
-def test_ideal_gain_is_the_capacitor_ratio(binary, tmp_path):
-    assert behaviour.gain_db(binary, IDEAL, tmp_path, VDD) == pytest.approx(20 * math.log10(32), abs=1e-3)
+@pytest.mark.parametrize("cfb, ratio", [(250e-15, 32), (1e-12, 8), (125e-15, 64)])
+def test_ideal_gain_is_the_capacitor_ratio(binary, tmp_path, cfb, ratio):
+    parameters = dict(IDEAL, cfb_f=cfb)
+    assert behaviour.gain_db(binary, parameters, tmp_path, VDD) == pytest.approx(20 * math.log10(ratio), abs=1e-3)
 
 
 @pytest.mark.parametrize("a0", [300.0, 3000.0])

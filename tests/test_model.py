@@ -1,4 +1,5 @@
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ from test_post import chopped_run, write_table
 
 PERIOD = 50e-6
 START = 5e-6
+CASES = Path(__file__).parent / "cases"
 
 
 # OTA
@@ -174,7 +176,7 @@ def test_assemble_replaces_the_project_cells(tmp_path):
     text = model.assemble(deck, "/h.spice", "/n.spice", {"xp_dc": 1.5})
     lines = text.splitlines()
     assert lines[:4] == ["TITLE", ".include /h.spice", ".include /n.spice", ".param xp_dc=1.5"]
-    assert ".subckt toubra vdd vss inp inn outp outn clk iref" in lines
+    assert ".subckt toubra vdd vss inp inn outp outn clk iref g1 g0 rst" in lines
     assert not any(line.endswith("bias.spice") for line in lines)
     assert f".include {model.ROOT / 'benches' / 'harness.spice'}" in lines
 
@@ -184,6 +186,88 @@ def test_assemble_missing_include_fails(tmp_path):
     deck.write_text("TITLE\n.include benches/nothing.inc\n.end\n")
     with pytest.raises(BenchDataError):
         model.assemble(deck, "/h.spice", "/n.spice")
+
+
+def test_assemble_puts_settings_after_the_deck_defaults(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("TITLE\n.include benches/pins.inc\n.param gain=32\nR1 a 0 1k\n.end\n")
+    lines = model.assemble(deck, "/h.spice", "/n.spice", {"xp_dc": 1.5}, {"gain": 8}).splitlines()
+    assert lines.index(".param xp_dc=1.5") < lines.index(".param gain=32") < lines.index(".param gain=8")
+    assert lines[-2:] == [".param gain=8", ".end"]
+
+
+def test_assemble_without_end_still_takes_the_settings(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("TITLE\n.param gain=32\nR1 a 0 1k\n")
+    assert model.assemble(deck, "/h.spice", "/n.spice", settings={"gain": 64}).splitlines()[-1] == ".param gain=64"
+
+
+@pytest.mark.parametrize("gain, levels", [(8, (0.0, 0.0)), (16, (0.0, 3.3)), (64, (3.3, 3.3)), (None, (3.3, 0.0))])
+def test_setting_reaches_the_mode_pins(tmp_path, gain, levels):
+    """The header sets 8 and pins.inc 32, so only a setting placed after both moves the pins."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.in"
+    header.write_text(".param vdd=3.3\n.param gain=8\n")
+    netlist.write_text("* no cells\n")
+    settings = None if gain is None else {"gain": gain}
+    folder = model.simulate(CASES / "gain_pins.sp", tmp_path / "run", header, netlist, settings=settings)
+    values = model.read_values(folder / "pins.txt", ["g1", "g0"])
+    assert (values["g1"], values["g0"]) == pytest.approx(levels, abs=1e-6)
+
+
+# GAIN SETTING
+
+@pytest.mark.parametrize("text, gain", [(None, 32), ("8", 8), ("16.0", 16), ("64", 64)])
+def test_gain_setting(text, gain):
+    assert model.gain_setting(text) == gain
+
+
+@pytest.mark.parametrize("text", ["12", "0", "-8", "eight", ""])
+def test_gain_setting_not_in_the_table_fails(text):
+    with pytest.raises(BenchDataError):
+        model.gain_setting(text)
+
+
+@pytest.mark.parametrize("cfb, gain", [(125.1e-15, 64), (1000.6e-15, 8), (500.3e-15, 16)])
+def test_ratio_of_the_setting_passes(cfb, gain):
+    model.check_ratio({"cin_f": 8005e-15, "cfb_f": cfb}, gain)
+
+
+@pytest.mark.parametrize("cfb, gain", [(125.1e-15, 32), (250.2e-15, 64), (1000.6e-15, 16), (500.3e-15, 8)])
+def test_ratio_of_another_setting_fails(cfb, gain):
+    with pytest.raises(BenchDataError):
+        model.check_ratio({"cin_f": 8005e-15, "cfb_f": cfb}, gain)
+
+
+@pytest.mark.parametrize("text, gain", [(None, 32), ("8", 8), ("64.0", 64)])
+def test_command_passes_the_gain_setting(monkeypatch, capsys, text, gain):
+    seen = {}
+
+    def fake_bench(folder, header, netlist, vdd, setting):
+        seen["gain"] = setting
+        return {"gain_error_db": 0.01}
+
+    monkeypatch.setattr(model, "bench", fake_bench)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, "/nowhere")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_GAIN", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_GAIN", text)
+    assert model.main(["bench"]) == 0
+    assert seen["gain"] == gain
+    assert "gain_error_db = 0.01" in capsys.readouterr().out
+
+
+def test_command_with_a_bad_gain_setting_fails(monkeypatch):
+    monkeypatch.setattr(model, "bench", lambda *arguments: {"gain_error_db": 0.0})
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, "/nowhere")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_GAIN", "12")
+    assert model.main(["bench"]) == 1
 
 
 def test_command_outside_signoff_refuses(monkeypatch):

@@ -3,7 +3,8 @@
 Run by signoff as the command bench `model`: `python3 -m toubra.model bench`. The block decks are
 simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR, their figures become the
 model's parameters (parameters.json), the Verilator model runs the gain bench's schedule, and the
-transistor gain bench runs beside it.
+transistor gain bench runs beside it. Every deck runs at the gain setting of $SIGNOFF_GAIN, which a
+row sets with at = {gain = N}, and at 32 without it.
 """
 
 import json
@@ -22,17 +23,24 @@ from .data import BenchDataError, print_figures, read_table, read_values
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "toubra.spice"
 CAPACITANCE_HZ = 20e3
+GAINS = (8, 16, 32, 64)
+RATIO_TOLERANCE = 0.05  # Cin/Cfb against the gain setting, relative
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|^Undefined parameter", re.M)
 
 
 # DECKS
 
-def assemble(deck, header, netlist, parameters=None):
-    """Deck text with the corner's header and cells in place of the project's own copies."""
+def assemble(deck, header, netlist, parameters=None, settings=None):
+    """Deck text with the corner's header and cells in place of the project's own copies.
+
+    parameters go ahead of the deck, for values that it leaves undefined. settings go after it,
+    ahead of .end, because the last .param wins over the defaults of the deck and its includes.
+    """
     lines = Path(deck).read_text().splitlines()
     body = [f".include {header}", f".include {netlist}"]
     body += [f".param {name}={value:.12g}" for name, value in (parameters or {}).items()]
+    overrides = [f".param {name}={value:.12g}" for name, value in (settings or {}).items()]
     for line in lines[1:]:
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include":
@@ -43,18 +51,21 @@ def assemble(deck, header, netlist, parameters=None):
                 body.append(f".include {path}")
             else:
                 raise BenchDataError(f"{deck}: no such include {words[1]}")
+        elif words and words[0].lower() == ".end":
+            body += overrides + [line]
+            overrides = []
         else:
             body.append(line)
-    return "\n".join([lines[0]] + body) + "\n"
+    return "\n".join([lines[0]] + body + overrides) + "\n"
 
 
-def simulate(deck, folder, header, netlist, parameters=None):
+def simulate(deck, folder, header, netlist, parameters=None, settings=None):
     """Run one deck in its own folder and return that folder; any ngspice error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(Path(netlist).read_text())
     path = folder / "run.sp"
-    path.write_text(assemble(deck, header, netlist, parameters))
+    path.write_text(assemble(deck, header, netlist, parameters, settings))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=environment,
                             capture_output=True, text=True)
@@ -168,6 +179,28 @@ def transistor_gain(folder):
     return figures["gain_db"], offset
 
 
+# GAIN SETTING
+
+def gain_setting(text):
+    """The gain that signoff passes as SIGNOFF_GAIN (8, 16, 32 or 64); 32 when it passes none."""
+    if text is None:
+        return 32
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchDataError(f"gain setting {text!r} is not a number") from None
+    if value not in GAINS:
+        raise BenchDataError(f"gain setting {text!r} is not one of {', '.join(map(str, GAINS))}")
+    return int(value)
+
+
+def check_ratio(parameters, gain):
+    """Refuse block figures whose Cin/Cfb is not the gain setting's."""
+    ratio = parameters["cin_f"] / parameters["cfb_f"]
+    if abs(ratio / gain - 1) > RATIO_TOLERANCE:
+        raise BenchDataError(f"Cin/Cfb is {ratio:.4g} at the gain setting {gain}")
+
+
 # MODEL
 
 def model_parameters(parameters):
@@ -188,16 +221,18 @@ def coupling(parameters):
 
 # COMMAND
 
-def block_parameters(folder, header, netlist):
-    """Every model parameter from the block decks at this corner."""
-    static = simulate(ROOT / "benches" / "model_static.sp", folder / "static", header, netlist)
+def block_parameters(folder, header, netlist, gain=32):
+    """Every model parameter from the block decks at this corner and gain setting."""
+    settings = {"gain": gain}
+    static = simulate(ROOT / "benches" / "model_static.sp", folder / "static", header, netlist, settings=settings)
     parameters = ota_figures(static)
     operating_point = read_values(static / "static_op.txt", ["inp", "ap", "xp", "xn", "fp", "fn", "outp", "outn", "ctrl"])
     caps = simulate(ROOT / "benches" / "model_caps.sp", folder / "caps", header, netlist,
-                    {f"{name}_dc": value for name, value in operating_point.items()})
+                    {f"{name}_dc": value for name, value in operating_point.items()}, settings)
     parameters.update(capacitances(caps))
+    check_ratio(parameters, gain)
     parameters["pseudo_ohm"] = pseudo_resistance(caps)
-    clock = simulate(ROOT / "benches" / "model_clock.sp", folder / "clock", header, netlist)
+    clock = simulate(ROOT / "benches" / "model_clock.sp", folder / "clock", header, netlist, settings=settings)
     parameters.update(clock_phases(clock))
 
     beta = parameters["cfb_f"] / (parameters["cin_f"] + parameters["cfb_f"] + parameters["cp_f"])
@@ -206,12 +241,13 @@ def block_parameters(folder, header, netlist):
     return parameters
 
 
-def bench(folder, header, netlist, vdd):
+def bench(folder, header, netlist, vdd, gain=32):
     folder = Path(folder)
-    parameters = block_parameters(folder, header, netlist)
-    gain_run = simulate(ROOT / "benches" / "gain.sp", folder / "gain", header, netlist)
+    parameters = block_parameters(folder, header, netlist, gain)
+    gain_run = simulate(ROOT / "benches" / "gain.sp", folder / "gain", header, netlist, settings={"gain": gain})
     transistor_db, parameters["charge_offset_v"] = transistor_gain(gain_run)
     parameters["vdd"] = vdd
+    parameters["gain"] = gain
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
     binary = behaviour.compile_model(folder / "verilator")
@@ -243,7 +279,8 @@ def main(argv=None):
         print(f"model: {', '.join(missing)} not set; run it as a signoff command bench", file=sys.stderr)
         return 2
     return print_figures("model", lambda: bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                                                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])))
+                                                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+                                                gain_setting(os.environ.get("SIGNOFF_GAIN"))))
 
 
 if __name__ == "__main__":

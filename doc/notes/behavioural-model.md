@@ -39,6 +39,9 @@ failed. The deck now holds ctrl at its operating point too and drives clk and ir
 Debian's Verilator 5.032 stops on a WIDTHTRUNC warning where an associative array's exists() is used
 as a condition, which 5.046 accepts. The testbench compares the result with 0, so both build it.
 
+Every deck runs at the row's gain setting, which the capacitance deck turns into Cfb and Cp
+(doc/notes/gain-settings.md).
+
 It then runs the model through the gain bench's schedule and prints the model gain minus the
 transistor gain. The model has no chopper-edge spike, so it reads about 0.03 dB high.
 
