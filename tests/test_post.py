@@ -45,6 +45,22 @@ def test_gain_figures(tmp_path):
     assert figures["ripple_mv"] == pytest.approx(2 * 4 / np.pi, rel=0.01)
 
 
+def test_gain_of_a_run_stopped_after_period_7(tmp_path):
+    levels = [0, 0, -6.6e-3, -6.6e-3, -1.65e-3, -1.65e-3, 1.65e-3, 1.65e-3]
+    chopped_run(tmp_path, "gain", levels, 8.0)
+    figures = post.gain(tmp_path)
+    assert figures["gain_db"] == pytest.approx(18.062, abs=2e-3)
+    assert "full_scale_gain_db" not in figures
+
+
+def test_gain_run_short_of_its_schedule_fails(tmp_path):
+    levels = [0, 0, -6.6e-3, -6.6e-3, -1.65e-3, -1.65e-3, 1.65e-3, 1.65e-3]
+    chopped_run(tmp_path, "gain", levels, 8.0)
+    write_schedule(tmp_path, "gain", START + 10 * PERIOD)
+    with pytest.raises(BenchDataError):
+        post.gain(tmp_path)
+
+
 def test_gain_with_swapped_output_fails(tmp_path):
     levels = [0, 0, -6.6e-3, -6.6e-3, -1.65e-3, -1.65e-3, 1.65e-3, 1.65e-3, 6.6e-3, 6.6e-3]
     chopped_run(tmp_path, "gain", levels, -32.0)

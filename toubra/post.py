@@ -40,13 +40,20 @@ def chopped(folder, bench):
 # CHOPPED BENCHES
 
 def gain(folder):
+    """Gain between -0.5 and +0.5 mV/V, and between -2 and +2 mV/V where the run holds period 9.
+
+    The rows of the other gain settings stop the deck after period 7 (tstop = 405u), which saves a
+    fifth of each run, so such a run prints no full-scale gain.
+    """
     table, period, start, mean = chopped(folder, "gain")
-    levels = {level: (mean("vout", window), mean("emf", window)) for level, window in
-              ((-2.0, 3), (-0.5, 5), (0.5, 7), (2.0, 9))}
-    small = measure.gain_between(levels[-0.5][0], levels[0.5][0], levels[-0.5][1], levels[0.5][1])
-    full = measure.gain_between(levels[-2.0][0], levels[2.0][0], levels[-2.0][1], levels[2.0][1])
+    small = measure.gain_between(mean("vout", 5), mean("vout", 7), mean("emf", 5), mean("emf", 7))
     ripple = measure.fundamental_pp(table["time"], table["vout"], start + period, period)
-    return {"gain_db": measure.to_db(small), "full_scale_gain_db": measure.to_db(full), "ripple_mv": ripple * 1e3}
+    figures = {"gain_db": measure.to_db(small)}
+    if table["time"][-1] >= (start + 10 * period) * (1 - 1e-9):
+        full = measure.gain_between(mean("vout", 3), mean("vout", 9), mean("emf", 3), mean("emf", 9))
+        figures["full_scale_gain_db"] = measure.to_db(full)
+    figures["ripple_mv"] = ripple * 1e3
+    return figures
 
 
 def offset(folder):

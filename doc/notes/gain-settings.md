@@ -18,9 +18,15 @@ runs at gain 32. A row of signoff/toubra.toml picks another setting with `at = {
 then writes `.param gain=N` after the deck, where it wins over the default, and names the run folder
 after the setting (tt_gain_8). Rows on the same bench, corner and setting share one run.
 
+The gain rows also set `tstop = 405e-6`, which ends the gain deck after period 7, the last period
+that gain_db reads. toubra.post then prints no full-scale gain, so function_g64 keeps the whole run.
+At tt and gain 16 the short run read 24.0543 dB, the same as the whole run to the last digit
+(build/runs/gain_short_tt), in 41 s of CPU.
+
 ## Rows
 
-The gain rows hold 20 log10(Cin/Cfb) within 0.3 dB. All runs used `signoff sim` on the core's merged
+The gain rows hold 20 log10(Cin/Cfb) within 0.3 dB. Their figures below come from whole runs of the
+gain deck (505 us). All runs used `signoff sim` on the core's merged
 extraction, with the bias, clocks, decoder and network as schematics. signoff labels them "on the
 schematic" for that reason, and each run's cells.spice names the core as extracted.
 
@@ -71,14 +77,16 @@ all 8 cores busy. They are higher than the figures of the CPU note for the same 
 
 | Bench | Runs in the sign-off | One run | Total |
 |---|---|---|---|
-| gain (gain_g8, gain_g16, gain_g64, function_g64) | 7 | 46 to 53 s | 345 s |
+| gain, stopped at 405 us (gain_g8, gain_g16, gain_g64) | 6 | about 41 s | 250 s |
+| gain, whole (function_g64) | 1 | 49 s | 49 s |
 | bandwidth (bandwidth_g64) | 1 | 11 s | 11 s |
 | loop (stability_dm_g8) | 4 | 28 s | 110 s |
 | noise (noise_g8) | 4 | 23 s | 91 s |
 | offset (offset_g8, offset_g64) | 10 | 38 to 42 s | 401 s |
 | model (model_g8, model_g64) | 2 | 113 to 117 s | 230 s |
-| fault bank2_enable_from_g0 (gain_g16 at tt and ss_hot) | 2 | 50 s | 100 s |
+| fault bank2_enable_from_g0 (gain_g16 at tt and ss_hot, stopped at 405 us) | 2 | about 41 s | 82 s |
 
-That is about 1290 s, or 21 CPU-minutes, for the new rows and fault. `signoff sim` of a bench also runs
+That is about 1220 s, or 20 CPU-minutes, for the new rows and fault. The whole gain runs took 46 to
+53 s each. `signoff sim` of a bench also runs
 every setting that a row of that bench asks for at the corners given, so `make sim` now costs more
 than before.
