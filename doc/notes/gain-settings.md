@@ -26,9 +26,9 @@ At tt and gain 16 the short run read 24.0543 dB, the same as the whole run to th
 ## Rows
 
 The gain rows hold 20 log10(Cin/Cfb) within 0.3 dB. Their figures below come from whole runs of the
-gain deck (505 us). All runs used `signoff sim` on the core's merged
-extraction, with the bias, clocks, decoder and network as schematics. signoff labels them "on the
-schematic" for that reason, and each run's cells.spice names the core as extracted.
+gain deck (505 us). All runs used `signoff sim` on the core's merged extraction, with the bias,
+clocks, decoder and network as schematics. signoff labels them "on the schematic" for that reason,
+and each run's cells.spice names the core as extracted.
 
 | Row | Limit | Corner | Figure | Run (under build/runs) |
 |---|---|---|---|---|
@@ -48,10 +48,10 @@ schematic" for that reason, and each run's cells.spice names the core as extract
 | model_g64 | -0.2 to 0.2 dB | tt | +0.038 dB | model_tt_g64/spec/model/tt_gain_64.0 |
 
 At gain 8 the differential loop crosses over at 2.5 MHz at ff_cold, against 1.8 MHz at tt, and the
-margin stays above 82 deg. At gain 64 the mean outputs of the two halves of a chop period differ by
-up to 3 % at tt and ss_hot, as R Cfb is only about 1.2 ms there, but the gain read over whole periods
-stays within 0.05 dB of the ratio. The noise at gain 8 is
-23.0 nV/rtHz at ss_hot against 21.3 nV/rtHz at gain 32, from the larger input share of Cfb.
+margin stays above 82 deg. At gain 64 R Cfb is about 1.2 ms at tt and shorter at ss_hot, and the
+mean outputs of the two halves of a chop period differ by up to 3 %, but the gain read over whole
+periods stays within 0.05 dB of the ratio. The noise at gain 8 is 23.0 nV/rtHz at ss_hot against
+21.3 nV/rtHz at gain 32, from the larger input share of Cfb.
 
 ## Model at a setting
 
@@ -87,6 +87,5 @@ all 8 cores busy. They are higher than the figures of the CPU note for the same 
 | fault bank2_enable_from_g0 (gain_g16 at tt and ss_hot, stopped at 405 us) | 2 | about 41 s | 82 s |
 
 That is about 1220 s, or 20 CPU-minutes, for the new rows and fault. The whole gain runs took 46 to
-53 s each. `signoff sim` of a bench also runs
-every setting that a row of that bench asks for at the corners given, so `make sim` now costs more
-than before.
+53 s each. Note that `signoff sim` of a bench also runs every setting that a row of that bench asks
+for at the corners given, so `make sim` now costs more than before.
