@@ -5,15 +5,15 @@ TOUBRA residual input offset
 .options method=gear reltol=1e-4 noopiter itl1=500 itl2=500
 
 * SCHEDULE
-* The .op is taken with the bridge balanced. Three periods settle, two are averaged balanced, then a
-* 0.5 mV/V step gives the gain.
-.param tchop=50u tstart=5u tstop=355u
+* The .op is taken with the bridge balanced. One period settles, the next is averaged balanced, then a
+* 0.5 mV/V step gives the gain in period 3.
+.param tchop=50u tstart=5u tstop=205u
 .csparam tchop=tchop tstart=tstart tstop=tstop
 
 VDD vdd 0 {vdd}
 VBR vbr 0 {vdd}
 .include benches/clock.inc
-VIMB imb vbr PWL(0 0 {tstart+5*tchop+5u} 0 {tstart+5*tchop+6u} {1m*vdd})
+VIMB imb vbr PWL(0 0 {tstart+2*tchop+5u} 0 {tstart+2*tchop+6u} {1m*vdd})
 IREF vdd_dut iref 5u
 
 * The .op of a mismatch sample can miss from zero, so the floating inputs and the outputs start at

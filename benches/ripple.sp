@@ -5,11 +5,12 @@ TOUBRA input-referred shift from synchronous supply ripple
 .options method=gear reltol=1e-4 noopiter itl1=500 itl2=500
 
 * SCHEDULE
-* The .op is taken with the bridge balanced. Period 3 is the baseline. Ripple at 0 deg runs
-* in periods 4-5 and at 90 deg in 6-7, each phase taken from the falling clk edge, and the second
-* period of each is averaged. A 0.5 mV/V step as the ripple stops at period 8 gives the gain.
-.param tchop=50u tstart=5u tstop=505u fripple=420k ripple=20m
-.param ton={tstart+4*tchop} tquad={tstart+6*tchop} toff={tstart+8*tchop}
+* The .op is taken with the bridge balanced. Period 1 is the baseline. Ripple at 0 deg runs in
+* period 2 and at 90 deg in period 3, each phase taken from the falling clk edge. The folded shift
+* settles within microseconds, so each period is averaged whole. A 0.5 mV/V step as the ripple
+* stops at period 4 gives the gain in period 5.
+.param tchop=50u tstart=5u tstop=305u fripple=420k ripple=20m
+.param ton={tstart+2*tchop} tquad={tstart+3*tchop} toff={tstart+4*tchop}
 .csparam tchop=tchop tstart=tstart tstop=tstop
 
 BVDD vdd 0 V = {vdd} + {ripple}*(u(time-{ton})*u({tquad}-time)*sin(2*pi*{fripple}*(time-{tstart}))

@@ -6,15 +6,15 @@ TOUBRA residual offset change from 3.2 V to 3.3 V
 
 * SCHEDULE
 * Each supply is one run from its own .op with the bridge balanced, so xp/xn start at their DC and
-* need not settle through the pseudo-resistors. Three periods settle and two are averaged. Only the
-* 3.3 V run steps 0.5 mV/V in at period 5 for the gain, which moves by far less than 0.1 % at 3.2 V.
-.param tchop=50u tstart=5u tlow=255u tstop=355u
+* need not settle through the pseudo-resistors. One period settles and the next is averaged. Only the
+* 3.3 V run steps 0.5 mV/V in at period 2 for the gain, which moves by far less than 0.1 % at 3.2 V.
+.param tchop=50u tstart=5u tlow=105u tstop=205u
 .csparam tchop=tchop tstart=tstart tlow=tlow tstop=tstop
 
 VDD vdd 0 {vdd}
 VBR vbr 0 {vdd}
 .include benches/clock.inc
-VIMB imb vbr PWL(0 0 {tstart+5*tchop+5u} 0 {tstart+5*tchop+6u} {1m*vdd})
+VIMB imb vbr PWL(0 0 {tstart+2*tchop+5u} 0 {tstart+2*tchop+6u} {1m*vdd})
 IREF vdd_dut iref 5u
 
 * The .op of a mismatch sample can miss from zero, so the floating inputs and the outputs start at

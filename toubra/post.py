@@ -59,14 +59,14 @@ def gain(folder):
 
 
 def offset(folder):
-    """Offset over the two balanced periods, with the output ripple that the same periods show."""
+    """Offset over the balanced period, with the output ripple that the same periods show."""
     table, period, start, mean = chopped(folder, "offset")
-    balanced = mean("vout", 3, 2)
-    stepped = mean("vout", 6)
-    gain_ratio = measure.gain_between(balanced, stepped, mean("emf", 3, 2), mean("emf", 6))
+    balanced = mean("vout", 1)
+    stepped = mean("vout", 3)
+    gain_ratio = measure.gain_between(balanced, stepped, mean("emf", 1), mean("emf", 3))
     clock = read_table(folder / "offset.dat", ["time", "clock"], min_rows=100)["clock"]
-    ripple = measure.fundamental_pp(table["time"], table["vout"], start + 3 * period, period, 2)
-    difference = measure.half_period_difference(table["time"], table["vout"], clock, start + 3 * period, period, 2,
+    ripple = measure.fundamental_pp(table["time"], table["vout"], start + period, period)
+    difference = measure.half_period_difference(table["time"], table["vout"], clock, start + period, period, 1,
                                                 SAMPLE_DELAY)
     return {"offset_uv": abs(balanced / gain_ratio) * 1e6, "loaded_gain_db": measure.to_db(gain_ratio),
             "ripple_mv": ripple * 1e3, "half_difference_mv": abs(difference) * 1e3}
@@ -90,18 +90,18 @@ def supply(folder):
         return measure.window_mean(table["time"], table[column], start + first * period,
                                    start + (first + count) * period)
 
-    gain_ratio = measure.gain_between(mean("high", "vout", 3, 2), mean("high", "vout", 6),
-                                      mean("high", "emf", 3, 2), mean("high", "emf", 6))
-    low = mean("low", "vout", 3, 2) / gain_ratio
-    high = mean("high", "vout", 3, 2) / gain_ratio
+    gain_ratio = measure.gain_between(mean("high", "vout", 1), mean("high", "vout", 3),
+                                      mean("high", "emf", 1), mean("high", "emf", 3))
+    low = mean("low", "vout", 1) / gain_ratio
+    high = mean("high", "vout", 1) / gain_ratio
     return {"offset_change_uv": abs(high - low) * 1e6, "offset_low_uv": low * 1e6, "offset_high_uv": high * 1e6}
 
 
 def ripple(folder):
     _, _, _, mean = chopped(folder, "ripple")
-    baseline = mean("vout", 3)
-    gain_ratio = measure.gain_between(baseline, mean("vout", 9), mean("emf", 3), mean("emf", 9))
-    shifts = [(mean("vout", 5) - baseline) / gain_ratio, (mean("vout", 7) - baseline) / gain_ratio]
+    baseline = mean("vout", 1)
+    gain_ratio = measure.gain_between(baseline, mean("vout", 5), mean("emf", 1), mean("emf", 5))
+    shifts = [(mean("vout", 2) - baseline) / gain_ratio, (mean("vout", 3) - baseline) / gain_ratio]
     worst, rss = measure.worst_and_rss(shifts)
     return {"shift_uv": worst * 1e6, "shift_rss_uv": rss * 1e6,
             "shift_0deg_uv": shifts[0] * 1e6, "shift_90deg_uv": shifts[1] * 1e6}
