@@ -60,7 +60,7 @@ def rows_of(root, config):
     table = {}
     with path.open() as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split(" sample ")[0]
+            corner = record["where"].split()[0]
             value = float(record["value"])
             entry = table.setdefault(record["row"], {}).setdefault(corner, [])
             entry.append((value, record["where"]))
@@ -73,6 +73,17 @@ def limits_of(root):
         data = tomllib.loads((Path(root) / path).read_text())
         rows += [(("core" if "core" in path else "toubra"), spec) for spec in data.get("spec", [])]
     return rows
+
+
+def mode_rows_of(root):
+    """The project's own rows of the amplifier's configuration: gain settings, reset and reported figures."""
+    data = tomllib.loads((Path(root) / "signoff" / "toubra.toml").read_text())
+    return [("toubra", spec) for spec in data.get("spec", [])]
+
+
+def setting_text(spec):
+    gain = spec.get("at", {}).get("gain")
+    return f"gain {gain:g}" if gain is not None else "gain 32"
 
 
 def run_date(root, config):
@@ -169,9 +180,11 @@ def plot_all(root, folder):
 
 # DOCUMENT
 
-def performance_table(root, limits):
+def performance_table(root, limits, setting=False):
     tables = {"toubra": rows_of(root, "toubra"), "core": rows_of(root, "core")}
     lines = ["| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit |", "|---|---|---|---|---|---|---|"]
+    if setting:
+        lines = ["| Row | Setting | Limit | tt | ss_hot | ss_cold | ff_cold | Unit |", "|---|---|---|---|---|---|---|---|"]
     for config, spec in limits:
         entries = tables[config].get(spec["name"], {})
         cells = []
@@ -183,7 +196,9 @@ def performance_table(root, limits):
             else:
                 cells.append("")
         stretch = " (stretch)" if spec.get("stretch") else ""
-        lines.append(f"| {spec.get('about', spec['name'])}{stretch} | {limit_text(spec)} | " + " | ".join(cells) + f" | {spec.get('unit', '')} |")
+        label = f"{spec['name']}: {spec.get('about', '')}" if setting else spec.get("about", spec["name"])
+        middle = f" {setting_text(spec)} |" if setting else ""
+        lines.append(f"| {label}{stretch} |{middle} {limit_text(spec)} | " + " | ".join(cells) + f" | {spec.get('unit', '')} |")
     return lines
 
 
@@ -217,6 +232,33 @@ def recovery_lines(root):
     return lines if found else ["The recovery bench has not been run (make recovery CORNER=tt and CORNER=ss_cold)."]
 
 
+def mismatch_ripple(root):
+    """Worst output fundamental and half-period difference per corner over the offset runs' samples."""
+    table = rows_of(root, "toubra")
+    worst = {}
+    for name in ("output_ripple_mismatch", "half_period_difference"):
+        for corner, entries in table.get(name, {}).items():
+            value, where = max(entries)
+            worst.setdefault(corner, {})[name] = (value, where, len(entries))
+    return worst
+
+
+def track_lines(root):
+    lines = ["| Gain | Full scale | Within 0.1 % | Within 0.01 % | Error as the switch opens | Mean of two half periods | Run |",
+             "|---|---|---|---|---|---|---|"]
+    found = False
+    for gain in (8, 64):
+        path = Path(root) / "build" / "runs" / "track" / "tt" / "spec" / "track" / f"tt_gain_{gain:.1f}" / "post.log"
+        if path.is_file():
+            values = logged(path)
+            times = [f"{values[key]:.2f} us" if np.isfinite(values[key]) else "not reached"
+                     for key in ("track_1000ppm_us", "track_100ppm_us")]
+            lines.append(f"| {gain} | {values['full_scale_mv']:.1f} mV | {times[0]} | {times[1]} | "
+                         f"{values['end_error_ppm']:.0f} ppm | {values['pair_end_error_ppm']:.0f} ppm | {path.parent.relative_to(root)} |")
+            found = True
+    return lines if found else ["The track bench has not been run (make track)."]
+
+
 def build(root="."):
     root = Path(root)
     limits = limits_of(root)
@@ -245,7 +287,8 @@ def build(root="."):
         "",
         "TOUBRA amplifies the output of a resistive pressure-sensor bridge by 32 (30.1 dB) with an untrimmed residual "
         "offset below 50 uV. The bridge is coupled through 8 pF input capacitors, and the gain is set by the ratio to the "
-        "250 fF feedback capacitors. Input, feedback and output choppers run at 20 kHz, so the OTA's offset and 1/f noise "
+        "250 fF feedback capacitors. Two logic pins select a gain of 8, 16, 32 or 64 instead, and a reset pin empties "
+        "the capacitors so that the bridge can be switched on only to measure. Input, feedback and output choppers run at 20 kHz, so the OTA's offset and 1/f noise "
         "are moved to the chop frequency and the signal is returned to DC at the cascode sources. The output is "
         "differential around vdd/2 and is meant for a sampling ADC with 2 pF per input.",
         "",
@@ -263,6 +306,18 @@ def build(root="."):
         "| outp, outn | output | differential output, common mode near vdd/2, 2 pF sampling load each |",
         "| clk | input | 20 kHz chop clock, full vdd swing, high selects phase 1 |",
         "| iref | input | 5 uA reference current into the pin |",
+        "| g1, g0 | input | gain setting, static 3.3 V logic (table below) |",
+        "| rst | input | reset, static 3.3 V logic, active high: clocks held in the gap state, every capacitor plate at vcm and the outputs held together |",
+        "",
+        "| g1 g0 | Gain | Cfb per side | Full scale at 2 mV/V and 3.3 V |",
+        "|---|---|---|---|",
+        "| 0 0 | 8 (18.06 dB) | 1000 fF | 53 mV |",
+        "| 0 1 | 16 (24.08 dB) | 500 fF | 106 mV |",
+        "| 1 0 | 32 (30.10 dB) | 250 fF | 211 mV |",
+        "| 1 1 | 64 (36.12 dB) | 125 fF | 422 mV |",
+        "",
+        "Each Cfb is a 125 fF unit that is always connected and banks of one, two and four units whose bottom plates "
+        "are switched to fp (fn) or to vss. Pulse rst after every change of g1 g0.",
         "",
         "## Operating conditions",
         "",
@@ -286,6 +341,11 @@ def build(root="."):
         "",
         *performance_table(root, limits),
         "",
+        "The project's own rows judge the other gain settings, the reset and the reported ripple with mismatch, each at "
+        "the corners and samples that its sign-off row names. Gain 32 is the setting of every row above.",
+        "",
+        *performance_table(root, mode_rows_of(root), setting=True),
+        "",
         *image("gain", "Gain against frequency"),
         *image("noise", "Input noise density"),
         *image("offset", "Offset histogram"),
@@ -305,6 +365,28 @@ def build(root="."):
         "the end of the half period. The ADC should sample at a fixed instant of each half period, at least 5 us after each "
         "clk edge, for example at 12.5 us, so that every sample sees the same droop and averaging two half periods removes "
         "the chop ripple.",
+        "",
+        "The nominal figure hides the OTA's offset, which leaves the output chopper as a square wave. Over the fixed-seed "
+        "mismatch samples of the offset bench (bridge balanced) the worst fundamental and the worst difference between "
+        "the two half periods at 12.5 us after each clk edge are:",
+        "",
+        "| Corner | Fundamental, peak to peak | Half-period difference | Samples |",
+        "|---|---|---|---|",
+        *[f"| {corner} | {values['output_ripple_mismatch'][0]:.3g} mV ({values['output_ripple_mismatch'][1]}) | "
+          f"{values['half_period_difference'][0]:.3g} mV ({values['half_period_difference'][1]}) | "
+          f"{values['output_ripple_mismatch'][2]} |" for corner, values in mismatch_ripple(root).items()
+          if len(values) == 2],
+        "",
+        "An ADC that resets its 2 pF sampling capacitors to vdd/2 and connects them to the outputs 12.5 us after each "
+        "clk edge takes a full-scale step from the amplifier. With a 340 Ohm sampling switch at tt (make track), the "
+        "sampled voltage settles as follows:",
+        "",
+        *track_lines(root),
+        "",
+        "At gain 64 each step leaves a residual of 0.08 to 0.15 % of full scale that grows through the half period and "
+        "differs between the two half periods, so no track time holds 0.01 % to the end of the window. The residual "
+        "sits on fp, fn and the outputs, while xp and xn return to within 0.2 uV, and its cause has not been traced "
+        "(doc/notes/adc-track-time.md). Sampling without the mid-scale reset has not been simulated.",
         "",
         *image("period", "One chop period"),
         "## Behavioural model",
