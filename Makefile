@@ -128,3 +128,16 @@ build/runs/recovery/tt/spec/recovery/tt/post.log:
 
 build/runs/recovery/ss_cold/spec/recovery/ss_cold/post.log:
 	$(MAKE) recovery CORNER=ss_cold VIEW=extracted
+
+# Reset records, judged by no row: the vcm recovery after rst rises with the bridge left on (the minimum
+# high time of rst), rst falling 5 us after the bridge comes on, and the late bridge supply with rst held
+# high from power-up until 10 us after the bridge ramp
+RESET_OUT := build/runs/reset_records
+.PHONY: reset-records
+reset-records: deps check-view $(if $(filter extracted,$(VIEW)),pex,)
+	signoff sim $(RECORDS) reset_record --corner tt,ss_hot,ss_cold,ff_cold $(VIEW_FLAG) \
+	  --at toff=40u --at ton=42u --at tfall=55u --at tstop=305u -j $(JOBS) --out $(RESET_OUT)/vcm
+	signoff sim $(RECORDS) reset_record --corner tt,ss_cold $(VIEW_FLAG) \
+	  --at ton=20u --at tfall=25u -j $(JOBS) --out $(RESET_OUT)/bridge_5us
+	signoff sim $(RECORDS) recovery --corner tt,ss_cold $(VIEW_FLAG) \
+	  --at trelease=220u --at tstop=605u -j $(JOBS) --out $(RESET_OUT)/recovery

@@ -10,13 +10,18 @@ xinput2_n clk_true clk_bar vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ drives one
 xinput2_p clk_true clk_bar vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times n for equal edges
 
 * NOR LATCH
+* hold is the third input of each latch and pulls both low at once, the state of the non-overlap gap.
 xnor1_clk_n latch1 clk_bar vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ pull-down into one inverter
 xnor1_feedback_n latch1 feedback2 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ same as clk pull-down
-xnor1_clk_p stack1 clk_bar vdd vdd sg13_hv_pmos w=3u l=0.45u ng=1 $ two in series, 5 times n
-xnor1_feedback_p latch1 feedback2 stack1 vdd sg13_hv_pmos w=3u l=0.45u ng=1 $ two in series, 5 times n
+xnor1_hold_n latch1 hold vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ same as clk pull-down
+xnor1_hold_p hold1 hold vdd vdd sg13_hv_pmos w=12u l=0.45u ng=1 $ wide, so the stack and the edges stay as with two
+xnor1_clk_p stack1 clk_bar hold1 vdd sg13_hv_pmos w=3u l=0.45u ng=1 $ 5 times n, wider would load clk_bar
+xnor1_feedback_p latch1 feedback2 stack1 vdd sg13_hv_pmos w=3u l=0.45u ng=1 $ 5 times n, wider would slow feedback2 and the gap
 xnor2_clk_n latch2 clk_true vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ mirror of latch1
 xnor2_feedback_n latch2 feedback1 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ mirror of latch1
-xnor2_clk_p stack2 clk_true vdd vdd sg13_hv_pmos w=3u l=0.45u ng=1 $ mirror of latch1
+xnor2_hold_n latch2 hold vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ mirror of latch1
+xnor2_hold_p hold2 hold vdd vdd sg13_hv_pmos w=12u l=0.45u ng=1 $ mirror of latch1
+xnor2_clk_p stack2 clk_true hold2 vdd sg13_hv_pmos w=3u l=0.45u ng=1 $ mirror of latch1
 xnor2_feedback_p latch2 feedback1 stack2 vdd sg13_hv_pmos w=3u l=0.45u ng=1 $ mirror of latch1
 
 * PHASE 1 BUFFER
@@ -50,5 +55,52 @@ xdelay2a_n delay2 ph2 vss vss sg13_hv_nmos w=0.3u l=5.5u ng=1 $ mirror of phase 
 xdelay2a_p delay2 ph2 vdd vdd sg13_hv_pmos w=1u l=5.5u ng=1 $ mirror of phase 1
 xdelay2b_n feedback2 delay2 vss vss sg13_hv_nmos w=0.3u l=5.5u ng=1 $ mirror of phase 1
 xdelay2b_p feedback2 delay2 vdd vdd sg13_hv_pmos w=1u l=5.5u ng=1 $ mirror of phase 1
+
+* RESET HOLD
+* hold follows rst up at once and comes down only at the first rising clk edge with rst low, so the clock
+* restarts with a whole phase 1. The flop is set by rst itself, so a pulse shorter than a period also ends
+* on a rising edge. Its own clock inverters keep the loads of clk_bar and clk_true as they were.
+xflop_clk1_n flop_clk_bar clk vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ minimum, static logic
+xflop_clk1_p flop_clk_bar clk vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times n for equal edges
+xflop_clk2_n flop_clk flop_clk_bar vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ minimum, static logic
+xflop_clk2_p flop_clk flop_clk_bar vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times n for equal edges
+
+* master, open while clk is low
+* Both latches are skewed towards the released state (weak inverter pull-ups, NOR gates with strong
+* PMOS and weak NMOS) and preset by the caps below, so that the operating point and a supply ramp with
+* rst low come up released. The static benches hold clk high, where the master keeps its state alone,
+* and a held clock there would leave the OTA without gain.
+xmaster_in_n master flop_clk_bar rst vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ minimum pass gate
+xmaster_in_p master flop_clk rst vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times n
+xmaster_nor_rst_n master_bar rst vss vss sg13_hv_nmos w=0.3u l=2u ng=1 $ weak pull-down, see above
+xmaster_nor_n master_bar master vss vss sg13_hv_nmos w=0.3u l=2u ng=1 $ weak pull-down, see above
+xmaster_nor_rst_p master_stack rst vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1 $ strong pull-up, see above
+xmaster_nor_p master_bar master master_stack vdd sg13_hv_pmos w=6u l=0.45u ng=1 $ strong pull-up, see above
+xmaster_back_n master_back master_bar vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ strong pull-down
+xmaster_back_p master_back master_bar vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 $ weak pull-up, see above
+xmaster_keep_n master flop_clk master_back vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ minimum pass gate
+xmaster_keep_p master flop_clk_bar master_back vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times n
+
+* slave, open while clk is high
+xslave_in_n slave flop_clk master_bar vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ minimum pass gate
+xslave_in_p slave flop_clk_bar master_bar vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times n
+xslave_out_n held slave vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ strong pull-down
+xslave_out_p held slave vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 $ weak pull-up, as in the master
+xslave_nor_rst_n hold_bar rst vss vss sg13_hv_nmos w=0.3u l=2u ng=1 $ weak pull-down, see above
+xslave_nor_n hold_bar held vss vss sg13_hv_nmos w=0.3u l=2u ng=1 $ weak pull-down, see above
+xslave_nor_rst_p slave_stack rst vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1 $ strong pull-up, see above
+xslave_nor_p hold_bar held slave_stack vdd sg13_hv_pmos w=6u l=0.45u ng=1 $ strong pull-up, see above
+xslave_keep_n slave flop_clk_bar hold_bar vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ minimum pass gate
+xslave_keep_p slave flop_clk hold_bar vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times n
+
+* power-up preset
+xpreset_master master vss cap_cmim w=3u l=3u $ 14 fF, outweighs the pass-gate junctions to vdd
+xpreset_master_bar master_bar vdd cap_cmim w=3u l=3u $ 14 fF, the opposite side
+xpreset_held held vss cap_cmim w=3u l=3u $ as xpreset_master
+xpreset_hold_bar hold_bar vdd cap_cmim w=3u l=3u $ as xpreset_master_bar
+
+* hold driver
+xhold_n hold hold_bar vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ four latch gates, about 35 fF
+xhold_p hold hold_bar vdd vdd sg13_hv_pmos w=2.5u l=0.45u ng=1 $ 2.5 times n for equal edges
 
 .ends clocks

@@ -174,7 +174,7 @@ def test_assemble_replaces_the_project_cells(tmp_path):
     text = model.assemble(deck, "/h.spice", "/n.spice", {"xp_dc": 1.5})
     lines = text.splitlines()
     assert lines[:4] == ["TITLE", ".include /h.spice", ".include /n.spice", ".param xp_dc=1.5"]
-    assert ".subckt toubra vdd vss inp inn outp outn clk iref" in lines
+    assert ".subckt toubra vdd vss inp inn outp outn clk iref g1 g0 rst" in lines
     assert not any(line.endswith("bias.spice") for line in lines)
     assert f".include {model.ROOT / 'benches' / 'harness.spice'}" in lines
 

@@ -15,6 +15,7 @@ from . import measure
 from .data import BenchDataError, print_figures, read_logged, read_table, read_values
 from .duty import duty
 from .recovery import recovery
+from .reset import reset
 
 CM_LIMIT = 0.05  # output common mode against vcm at .op, V
 
@@ -338,7 +339,7 @@ def loop(folder):
 
 
 BENCHES = {function.__name__: function for function in
-           (gain, offset, supply, ripple, power, startup, bandwidth, ota, noise, loop, duty, recovery)}
+           (gain, offset, supply, ripple, power, startup, bandwidth, ota, noise, loop, duty, recovery, reset)}
 
 
 def main(argv=None):

@@ -1,0 +1,192 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from toubra import post, reset
+from toubra.data import BenchDataError
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 50e-6
+START = 5e-6
+RISE = 15e-6
+FALL = 25e-6
+PHASE = 30e-6  # first rising clk edge after FALL
+SUPPLY = 3.3
+TOLERANCE = 1e-3 * 64e-3 * SUPPLY
+
+
+def clock(time, held_from, released_at, phase_one_first=True, short_by=0.0):
+    """ph1 high in the second half of each period from START, both low while held."""
+    in_period = (time - START) % PERIOD
+    ph1 = np.where(in_period >= PERIOD / 2, SUPPLY, 0.0)
+    ph2 = np.where(in_period < PERIOD / 2, SUPPLY, 0.0)
+    held = (time > held_from) & (time < released_at)
+    ph1[held] = 0.0
+    ph2[held] = 0.0
+    if not phase_one_first:
+        early = (time >= released_at - PERIOD / 2) & (time < released_at)
+        ph2[early] = SUPPLY
+    if short_by:
+        late = (time >= released_at) & (time < released_at + short_by)
+        ph1[late] = 0.0
+    return ph1, ph2
+
+
+def write_run(folder, settled=0.2112, tau=5e-6, imbalance=2.0, gain=32.0, stop=START + 5 * PERIOD,
+              vcm_dip=4e-3, vcm_tau=1.25e-6, vcm_left=0.0, offset=0.0, late_drift=0.0, off=16e-6,
+              phase_one_first=True, short_by=0.0, held=True, points=100001):
+    time = np.linspace(0.0, stop, points)
+    since = np.clip(time - PHASE, 0.0, None)
+    running = time >= PHASE
+    square = np.where(((time - START) % PERIOD) < PERIOD / 2, 1e-3, -1e-3)
+    vout = np.where(running, settled * (1 - np.exp(-since / tau)) + square, 0.0)
+    vout = vout + np.where(time < RISE, settled + square, 0.0) + gain * offset * running
+    vout = vout + late_drift * np.clip(time - 3 * PERIOD, 0.0, None) / PERIOD
+    vcm = 1.65 - vcm_dip * np.exp(-np.clip(time - RISE, 0.0, None) / vcm_tau) * (time >= RISE)
+    vcm = vcm + vcm_left * (time >= RISE)
+    emf = np.full_like(time, 1e-3 * imbalance * SUPPLY)
+    ph1, ph2 = clock(time, RISE if held else stop, PHASE, phase_one_first, short_by)
+    columns = {
+        "time": time,
+        "vout": vout,
+        "common": vcm - 0.01,
+        "vcm": vcm,
+        "emf": emf,
+        "bridge": np.full_like(time, SUPPLY),
+        "ph1": ph1,
+        "ph2": ph2,
+        "rst": np.where((time >= RISE) & (time < FALL), SUPPLY, 0.0),
+    }
+    names = list(columns)
+    np.savetxt(folder / "reset.dat", np.column_stack([columns[name] for name in names]), header=" ".join(names),
+               comments="")
+    (folder / "reset.schedule").write_text(
+        f"period {PERIOD}\nstart {START}\nstop {stop}\nrise {RISE}\noff {off}\non 18e-6\nfall {FALL}\n"
+        f"imbalance {imbalance}\ngain {gain}\nsupply {SUPPLY}\n")
+
+
+def expected_settle(tau, settled):
+    """End of the first sliding window whose mean lies within the tolerance, from rst falling."""
+    lag = tau * math.log(settled * tau / (PERIOD * TOLERANCE))
+    start = FALL + math.ceil((PHASE + lag - FALL) / reset.STEP) * reset.STEP
+    return (start + PERIOD - FALL) * 1e6
+
+
+@pytest.mark.parametrize("tau", [5e-6, 7e-6])
+def test_settling_after_release(tmp_path, tau):
+    write_run(tmp_path, tau=tau)
+    figures = reset.reset(tmp_path)
+    assert figures["first_phase_us"] == pytest.approx(5.0, abs=0.01)
+    # 78.5 us at 5 us, 90.0 us at 7 us
+    assert figures["settle_us"] == pytest.approx(expected_settle(tau, 0.2112), abs=0.01)
+    assert figures["phase_settle_us"] == pytest.approx(figures["settle_us"] - 5.0, abs=0.01)
+    assert figures["settled_mv"] == pytest.approx(211.2, abs=0.01)
+    assert figures["settled_ratio"] == pytest.approx(0.2112 / (32 * 6.6e-3), rel=1e-3)
+
+
+def test_negative_output_settles_alike(tmp_path):
+    write_run(tmp_path, settled=-0.2112, imbalance=-2.0)
+    figures = reset.reset(tmp_path)
+    assert figures["settle_us"] == pytest.approx(expected_settle(5e-6, 0.2112), abs=0.01)
+    assert figures["settled_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_gain_sets_ratio_but_not_tolerance(tmp_path):
+    write_run(tmp_path, gain=64.0, imbalance=1.0)
+    figures = reset.reset(tmp_path)
+    assert figures["settle_us"] == pytest.approx(expected_settle(5e-6, 0.2112), abs=0.01)
+    assert figures["settled_ratio"] == pytest.approx(0.2112 / (64 * 3.3e-3), rel=1e-3)
+
+
+def test_vcm_recovery(tmp_path):
+    write_run(tmp_path, off=RISE + 9e-6)
+    figures = reset.reset(tmp_path)
+    assert figures["vcm_recovery_us"] == pytest.approx(1.25 * math.log(4), abs=0.01)
+    assert figures["vcm_peak_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["vcm_at_fall_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_vcm_recovery_left_out_when_bridge_switches_early(tmp_path):
+    write_run(tmp_path)
+    assert "vcm_recovery_us" not in reset.reset(tmp_path)
+
+
+@pytest.mark.parametrize("left", [1.5e-3, -1.5e-3])
+def test_release_before_vcm_recovers_fails(tmp_path, left):
+    write_run(tmp_path, vcm_left=left)
+    with pytest.raises(BenchDataError, match="before it has recovered"):
+        reset.reset(tmp_path)
+
+
+@pytest.mark.parametrize("offset", [10e-6, -10e-6])
+def test_offset_after_release(tmp_path, offset):
+    write_run(tmp_path, settled=0.0, imbalance=0.0, offset=offset, stop=PHASE + 2 * PERIOD + 5e-6)
+    figures = reset.reset(tmp_path)
+    assert figures["offset_uv"] == pytest.approx(10.0, rel=1e-3)
+    assert "settle_us" not in figures
+
+
+def test_offset_with_imbalance_left_fails(tmp_path):
+    write_run(tmp_path, settled=0.0, imbalance=0.0, stop=PHASE + 2 * PERIOD + 5e-6)
+    table = (tmp_path / "reset.dat").read_text().splitlines()
+    header = table[0].split()
+    rows = [line.split() for line in table[1:]]
+    for row in rows:
+        row[header.index("emf")] = "1e-4"
+    (tmp_path / "reset.dat").write_text("\n".join([table[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(BenchDataError, match="not balanced"):
+        reset.reset(tmp_path)
+
+
+def test_clock_not_held_fails(tmp_path):
+    write_run(tmp_path, held=False)
+    with pytest.raises(BenchDataError, match="held"):
+        reset.reset(tmp_path)
+
+
+def test_restart_with_phase_two_fails(tmp_path):
+    write_run(tmp_path, phase_one_first=False)
+    with pytest.raises(BenchDataError, match="ph2 is high"):
+        reset.reset(tmp_path)
+
+
+def test_short_first_phase_fails(tmp_path):
+    write_run(tmp_path, short_by=5e-6)
+    with pytest.raises(BenchDataError, match="whole phase"):
+        reset.reset(tmp_path)
+
+
+def test_unsettled_end_fails(tmp_path):
+    write_run(tmp_path, late_drift=0.2e-3)
+    with pytest.raises(BenchDataError, match="not settled"):
+        reset.reset(tmp_path)
+
+
+def test_run_that_stopped_early_fails(tmp_path):
+    write_run(tmp_path)
+    text = (tmp_path / "reset.schedule").read_text().replace(f"stop {START + 5 * PERIOD}", "stop 4e-4")
+    (tmp_path / "reset.schedule").write_text(text)
+    with pytest.raises(BenchDataError, match="ended"):
+        reset.reset(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["reset.dat", "reset.schedule"])
+def test_missing_file_fails(tmp_path, name):
+    write_run(tmp_path)
+    (tmp_path / name).unlink()
+    assert post.main(["reset", str(tmp_path)]) == 1
+
+
+def test_garbled_schedule_fails(tmp_path):
+    write_run(tmp_path)
+    shutil.copy(CASES / "garbled_reset.schedule", tmp_path / "reset.schedule")
+    assert post.main(["reset", str(tmp_path)]) == 1
+
+
+def test_figures_printed(tmp_path, capsys):
+    write_run(tmp_path)
+    assert post.main(["reset", str(tmp_path)]) == 0
+    assert "settle_us = 78.5" in capsys.readouterr().out
