@@ -5,15 +5,15 @@ TOUBRA residual input offset
 .options method=gear reltol=1e-4 noopiter itl1=500 itl2=500
 
 * SCHEDULE
-* The .op is taken with the bridge balanced. Three periods settle, two are averaged balanced, then a
-* 0.5 mV/V step gives the gain.
-.param tchop=50u tstart=5u tstop=355u
+* The .op is taken with the bridge balanced. One period settles, the next is averaged balanced, then a
+* 0.5 mV/V step gives the gain in period 3.
+.param tchop=50u tstart=5u tstop=205u
 .csparam tchop=tchop tstart=tstart tstop=tstop
 
 VDD vdd 0 {vdd}
 VBR vbr 0 {vdd}
 .include benches/clock.inc
-VIMB imb vbr PWL(0 0 {tstart+5*tchop+5u} 0 {tstart+5*tchop+6u} {1m*vdd})
+VIMB imb vbr PWL(0 0 {tstart+2*tchop+5u} 0 {tstart+2*tchop+6u} {1m*vdd})
 IREF vdd_dut iref 5u
 
 * The .op of a mismatch sample can miss from zero, so the floating inputs and the outputs start at
@@ -24,11 +24,12 @@ XDUT vdd_dut 0 inp inn outp outn clk iref g1 g0 rst toubra
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(imb) v(vbr)
+save v(outp) v(outn) v(imb) v(vbr) v(clk)
 tran 10n $&tstop 0 50n
 let vout = v(outp)-v(outn)
 let emf = (v(imb)-v(vbr))/2
-wrdata offset.dat vout emf
+let clock = v(clk)
+wrdata offset.dat vout emf clock
 echo "period $&tchop" > offset.schedule
 echo "start $&tstart" >> offset.schedule
 echo "stop $&tstop" >> offset.schedule

@@ -16,8 +16,10 @@ from .data import BenchDataError, print_figures, read_logged, read_table, read_v
 from .duty import duty
 from .recovery import recovery
 from .reset import reset
+from .track import track
 
 CM_LIMIT = 0.05  # output common mode against vcm at .op, V
+SAMPLE_DELAY = 12.5e-6  # datasheet's ADC sampling instant after each clk edge
 
 
 def schedule(folder, bench, table):
@@ -41,21 +43,34 @@ def chopped(folder, bench):
 # CHOPPED BENCHES
 
 def gain(folder):
+    """Gain between -0.5 and +0.5 mV/V, and between -2 and +2 mV/V where the run holds period 9.
+
+    The rows of the other gain settings stop the deck after period 7 (tstop = 405u), which saves a
+    fifth of each run, so such a run prints no full-scale gain.
+    """
     table, period, start, mean = chopped(folder, "gain")
-    levels = {level: (mean("vout", window), mean("emf", window)) for level, window in
-              ((-2.0, 3), (-0.5, 5), (0.5, 7), (2.0, 9))}
-    small = measure.gain_between(levels[-0.5][0], levels[0.5][0], levels[-0.5][1], levels[0.5][1])
-    full = measure.gain_between(levels[-2.0][0], levels[2.0][0], levels[-2.0][1], levels[2.0][1])
+    small = measure.gain_between(mean("vout", 5), mean("vout", 7), mean("emf", 5), mean("emf", 7))
     ripple = measure.fundamental_pp(table["time"], table["vout"], start + period, period)
-    return {"gain_db": measure.to_db(small), "full_scale_gain_db": measure.to_db(full), "ripple_mv": ripple * 1e3}
+    figures = {"gain_db": measure.to_db(small)}
+    if table["time"][-1] >= (start + 10 * period) * (1 - 1e-9):
+        full = measure.gain_between(mean("vout", 3), mean("vout", 9), mean("emf", 3), mean("emf", 9))
+        figures["full_scale_gain_db"] = measure.to_db(full)
+    figures["ripple_mv"] = ripple * 1e3
+    return figures
 
 
 def offset(folder):
-    _, _, _, mean = chopped(folder, "offset")
-    balanced = mean("vout", 3, 2)
-    stepped = mean("vout", 6)
-    gain_ratio = measure.gain_between(balanced, stepped, mean("emf", 3, 2), mean("emf", 6))
-    return {"offset_uv": abs(balanced / gain_ratio) * 1e6, "loaded_gain_db": measure.to_db(gain_ratio)}
+    """Offset over the balanced period, with the output ripple that the same periods show."""
+    table, period, start, mean = chopped(folder, "offset")
+    balanced = mean("vout", 1)
+    stepped = mean("vout", 3)
+    gain_ratio = measure.gain_between(balanced, stepped, mean("emf", 1), mean("emf", 3))
+    clock = read_table(folder / "offset.dat", ["time", "clock"], min_rows=100)["clock"]
+    ripple = measure.fundamental_pp(table["time"], table["vout"], start + period, period)
+    difference = measure.half_period_difference(table["time"], table["vout"], clock, start + period, period, 1,
+                                                SAMPLE_DELAY)
+    return {"offset_uv": abs(balanced / gain_ratio) * 1e6, "loaded_gain_db": measure.to_db(gain_ratio),
+            "ripple_mv": ripple * 1e3, "half_difference_mv": abs(difference) * 1e3}
 
 
 def supply(folder):
@@ -76,18 +91,18 @@ def supply(folder):
         return measure.window_mean(table["time"], table[column], start + first * period,
                                    start + (first + count) * period)
 
-    gain_ratio = measure.gain_between(mean("high", "vout", 3, 2), mean("high", "vout", 6),
-                                      mean("high", "emf", 3, 2), mean("high", "emf", 6))
-    low = mean("low", "vout", 3, 2) / gain_ratio
-    high = mean("high", "vout", 3, 2) / gain_ratio
+    gain_ratio = measure.gain_between(mean("high", "vout", 1), mean("high", "vout", 3),
+                                      mean("high", "emf", 1), mean("high", "emf", 3))
+    low = mean("low", "vout", 1) / gain_ratio
+    high = mean("high", "vout", 1) / gain_ratio
     return {"offset_change_uv": abs(high - low) * 1e6, "offset_low_uv": low * 1e6, "offset_high_uv": high * 1e6}
 
 
 def ripple(folder):
     _, _, _, mean = chopped(folder, "ripple")
-    baseline = mean("vout", 3)
-    gain_ratio = measure.gain_between(baseline, mean("vout", 9), mean("emf", 3), mean("emf", 9))
-    shifts = [(mean("vout", 5) - baseline) / gain_ratio, (mean("vout", 7) - baseline) / gain_ratio]
+    baseline = mean("vout", 1)
+    gain_ratio = measure.gain_between(baseline, mean("vout", 5), mean("emf", 1), mean("emf", 5))
+    shifts = [(mean("vout", 2) - baseline) / gain_ratio, (mean("vout", 3) - baseline) / gain_ratio]
     worst, rss = measure.worst_and_rss(shifts)
     return {"shift_uv": worst * 1e6, "shift_rss_uv": rss * 1e6,
             "shift_0deg_uv": shifts[0] * 1e6, "shift_90deg_uv": shifts[1] * 1e6}
@@ -339,7 +354,8 @@ def loop(folder):
 
 
 BENCHES = {function.__name__: function for function in
-           (gain, offset, supply, ripple, power, startup, bandwidth, ota, noise, loop, duty, recovery, reset)}
+           (gain, offset, supply, ripple, power, startup, bandwidth, ota, noise, loop, duty, recovery, reset,
+            track)}
 
 
 def main(argv=None):
