@@ -141,7 +141,7 @@ RESET_OUT := build/runs/reset_records
 .PHONY: reset-records
 reset-records: deps check-view $(if $(filter extracted,$(VIEW)),pex,)
 	signoff sim $(RECORDS) reset_record --corner tt,ss_hot,ss_cold,ff_cold $(VIEW_FLAG) \
-	  --at toff=40u --at ton=42u --at tfall=55u --at tstop=305u -j $(JOBS) --out $(RESET_OUT)/vcm
+	  --at toff=40u --at ton=42u --at tfall=56u --at tstop=305u -j $(JOBS) --out $(RESET_OUT)/vcm
 	signoff sim $(RECORDS) reset_record --corner tt,ss_cold $(VIEW_FLAG) \
 	  --at ton=20u --at tfall=25u -j $(JOBS) --out $(RESET_OUT)/bridge_5us
 	signoff sim $(RECORDS) recovery --corner tt,ss_cold $(VIEW_FLAG) \

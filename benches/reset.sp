@@ -7,10 +7,11 @@ TOUBRA input reset with the bridge switched off and on
 * The .op is taken with the bridge on and balanced and rst low, and the imbalance (mV/V) steps on at
 * 1 us, so the amplifier runs at full scale when rst rises at trise. The bridge supply and its
 * imbalance ramp to 0 V from toff and back from ton, and rst falls at tfall. g1 g0 change from
-* gain_before to gain 2 us before trise, so the reset clears what the bank switches leave on xp. tfall - trise is the minimum high time, and the clock restarts
-* at the first rising clk edge after tfall, here at 30 us.
-.param tchop=50u tstart=5u tstop=255u
-.param trise=15u toff=16u ton=18u tfall=25u tedge=1u
+* gain_before to gain 2 us before trise, so the reset clears what the bank switches leave on xp.
+* rst falls 0.1 us after a rising clk edge, the latest release of the clock: it restarts with phase 2
+* at the falling edge at 55 us.
+.param tchop=50u tstart=5u tstop=260u
+.param trise=15u toff=16u ton=18u tfall=30.1u tedge=1u
 .param imbalance=2 gain=32 gain_before=32
 .csparam tchop=tchop tstart=tstart tstop=tstop trise=trise toff=toff ton=ton tfall=tfall
 .csparam imbalance=imbalance gain=gain supply=vdd

@@ -37,10 +37,10 @@ def clock(time, held_from, released_at, phase_one_first=True, short_by=0.0):
 
 def write_run(folder, settled=0.2112, tau=5e-6, imbalance=2.0, gain=32.0, stop=START + 5 * PERIOD,
               vcm_dip=4e-3, vcm_tau=1.25e-6, vcm_left=0.0, offset=0.0, late_drift=0.0, off=16e-6,
-              phase_one_first=True, short_by=0.0, held=True, points=100001):
+              phase_one_first=True, short_by=0.0, held=True, points=100001, fall=FALL, phase=PHASE):
     time = np.linspace(0.0, stop, points)
-    since = np.clip(time - PHASE, 0.0, None)
-    running = time >= PHASE
+    since = np.clip(time - phase, 0.0, None)
+    running = time >= phase
     square = np.where(((time - START) % PERIOD) < PERIOD / 2, 1e-3, -1e-3)
     vout = np.where(running, settled * (1 - np.exp(-since / tau)) + square, 0.0)
     vout = vout + np.where(time < RISE, settled + square, 0.0) + gain * offset * running
@@ -48,7 +48,7 @@ def write_run(folder, settled=0.2112, tau=5e-6, imbalance=2.0, gain=32.0, stop=S
     vcm = 1.65 - vcm_dip * np.exp(-np.clip(time - RISE, 0.0, None) / vcm_tau) * (time >= RISE)
     vcm = vcm + vcm_left * (time >= RISE)
     emf = np.full_like(time, 1e-3 * imbalance * SUPPLY)
-    ph1, ph2 = clock(time, RISE if held else stop, PHASE, phase_one_first, short_by)
+    ph1, ph2 = clock(time, RISE if held else stop, phase, phase_one_first, short_by)
     columns = {
         "time": time,
         "vout": vout,
@@ -58,13 +58,13 @@ def write_run(folder, settled=0.2112, tau=5e-6, imbalance=2.0, gain=32.0, stop=S
         "bridge": np.full_like(time, SUPPLY),
         "ph1": ph1,
         "ph2": ph2,
-        "rst": np.where((time >= RISE) & (time < FALL), SUPPLY, 0.0),
+        "rst": np.where((time >= RISE) & (time < fall), SUPPLY, 0.0),
     }
     names = list(columns)
     np.savetxt(folder / "reset.dat", np.column_stack([columns[name] for name in names]), header=" ".join(names),
                comments="")
     (folder / "reset.schedule").write_text(
-        f"period {PERIOD}\nstart {START}\nstop {stop}\nrise {RISE}\noff {off}\non 18e-6\nfall {FALL}\n"
+        f"period {PERIOD}\nstart {START}\nstop {stop}\nrise {RISE}\noff {off}\non 18e-6\nfall {fall}\n"
         f"imbalance {imbalance}\ngain {gain}\nsupply {SUPPLY}\n")
 
 
@@ -147,9 +147,23 @@ def test_clock_not_held_fails(tmp_path):
         reset.reset(tmp_path)
 
 
-def test_restart_with_phase_two_fails(tmp_path):
+def test_phase_two_while_held_fails(tmp_path):
     write_run(tmp_path, phase_one_first=False)
     with pytest.raises(BenchDataError, match="ph2 is high"):
+        reset.reset(tmp_path)
+
+
+def test_release_on_a_falling_edge_starts_with_phase_two(tmp_path):
+    """rst falls just after a rising clk edge, and the next falling edge starts a whole phase 2."""
+    write_run(tmp_path, fall=30.1e-6, phase=START + PERIOD, stop=START + 6 * PERIOD)
+    figures = reset.reset(tmp_path)
+    assert figures["first_phase_us"] == pytest.approx(24.9, abs=0.01)
+    assert figures["first_phase_is_ph1"] == 0
+
+
+def test_release_later_than_half_a_period_fails(tmp_path):
+    write_run(tmp_path, phase=START + PERIOD, stop=START + 6 * PERIOD)
+    with pytest.raises(BenchDataError, match="later than half a period"):
         reset.reset(tmp_path)
 
 

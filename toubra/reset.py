@@ -40,26 +40,35 @@ def check_rst(table, schedule, level):
 
 
 def first_phase(table, schedule, level):
-    """Start of the first phase after rst falls, after checking that the clock was held until then."""
+    """Start of the first phase after rst falls, after checking that the clock was held until then.
+
+    Either phase may come first, because the clock is released by the first clk edge of either direction.
+    Returns the start and whether it is phase 1.
+    """
     half = schedule["period"] / 2
     rise, fall = schedule["rise"], schedule["fall"]
-    ph1_rises = edges(table, "ph1", True, level)
-    later = ph1_rises[ph1_rises > fall]
-    if later.size == 0:
-        raise BenchDataError("no phase 1 after rst falls")
-    start = later[0]
+    starts = {}
+    for name in ("ph1", "ph2"):
+        rises = edges(table, name, True, level)
+        later = rises[rises > fall]
+        if later.size:
+            starts[name] = later[0]
+    if not starts:
+        raise BenchDataError("no phase after rst falls")
+    name = min(starts, key=starts.get)
+    start = starts[name]
 
     held = (table["time"] > rise + 0.1e-6) & (table["time"] < start - 0.1e-6)
-    for name in ("ph1", "ph2"):
-        if np.any(table[name][held] > level):
-            raise BenchDataError(f"{name} is high while the clock should be held")
-    ph1_falls = edges(table, "ph1", False, level)
-    ends = ph1_falls[ph1_falls > start]
+    for other in ("ph1", "ph2"):
+        if np.any(table[other][held] > level):
+            raise BenchDataError(f"{other} is high while the clock should be held")
+    falls = edges(table, name, False, level)
+    ends = falls[falls > start]
     if ends.size == 0 or ends[0] - start < 0.99 * half:
         raise BenchDataError("the first phase after the reset is not a whole phase")
-    if start - fall > schedule["period"] * 1.01:
-        raise BenchDataError(f"the clock restarts {(start - fall) * 1e6:.4g} us after rst falls, later than one period")
-    return start
+    if start - fall > half * 1.01:
+        raise BenchDataError(f"the clock restarts {(start - fall) * 1e6:.4g} us after rst falls, later than half a period")
+    return start, name == "ph1"
 
 
 def vcm_figures(table, schedule):
@@ -137,8 +146,8 @@ def reset(folder):
     table, schedule = read_run(folder)
     level = schedule["supply"] / 2
     check_rst(table, schedule, level)
-    start = first_phase(table, schedule, level)
-    figures = {"first_phase_us": (start - schedule["fall"]) * 1e6}
+    start, phase_one = first_phase(table, schedule, level)
+    figures = {"first_phase_us": (start - schedule["fall"]) * 1e6, "first_phase_is_ph1": int(phase_one)}
     figures.update(vcm_figures(table, schedule))
     if schedule["imbalance"] == 0:
         figures.update(offset(table, schedule, start))
