@@ -7,10 +7,11 @@ TOUBRA input-referred shift from synchronous supply ripple
 * SCHEDULE
 * The .op is taken with the bridge balanced. Period 1 is the baseline. Ripple at 0 deg runs in
 * period 2 and at 90 deg in period 3, each phase taken from the falling clk edge. The folded shift
-* settles within microseconds, so each period is averaged whole. A 0.5 mV/V step as the ripple
-* stops at period 4 gives the gain in period 5.
+* settles within microseconds, so each period is averaged whole. A 0.5 mV/V step at period 4 gives
+* the gain in period 5. The ripple switches 1 us before each period boundary, because a supply step
+* on a clk edge stopped ff_cold sample 3 with "timestep too small" at node inp.
 .param tchop=50u tstart=5u tstop=305u fripple=420k ripple=20m
-.param ton={tstart+2*tchop} tquad={tstart+3*tchop} toff={tstart+4*tchop}
+.param ton={tstart+2*tchop-1u} tquad={tstart+3*tchop-1u} toff={tstart+4*tchop-1u}
 .csparam tchop=tchop tstart=tstart tstop=tstop
 
 BVDD vdd 0 V = {vdd} + {ripple}*(u(time-{ton})*u({tquad}-time)*sin(2*pi*{fripple}*(time-{tstart}))
@@ -18,7 +19,7 @@ BVDD vdd 0 V = {vdd} + {ripple}*(u(time-{ton})*u({tquad}-time)*sin(2*pi*{fripple
 BVBR vbr 0 V = {vdd} + {ripple}*(u(time-{ton})*u({tquad}-time)*sin(2*pi*{fripple}*(time-{tstart}))
 + + u(time-{tquad})*u({toff}-time)*cos(2*pi*{fripple}*(time-{tstart})))
 .include benches/clock.inc
-VIMB imb vbr PWL(0 0 {toff} 0 {toff+1u} {1m*vdd})
+VIMB imb vbr PWL(0 0 {tstart+4*tchop} 0 {tstart+4*tchop+1u} {1m*vdd})
 IREF vdd_dut iref 5u
 
 * The .op of a mismatch sample can miss from zero, so the floating inputs and the outputs start at

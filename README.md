@@ -34,6 +34,8 @@ extraction. Cin, Cfb and the pseudo-resistors (the network), the clocks and the 
 | outp, outn | to the ADC, 2 pF each to vss, common mode vcm = vdd/2 |
 | clk | chop clock, 20 kHz, 0 to vdd, from logic on the same supply |
 | iref | 5 uA reference current sourced into the pin |
+| g1, g0 | gain setting, static 3.3 V logic: 00 gives 8, 01 gives 16, 10 gives 32, 11 gives 64 |
+| rst | reset, static 3.3 V logic, active high |
 
 ## Blocks
 
@@ -41,7 +43,8 @@ extraction. Cin, Cfb and the pseudo-resistors (the network), the clocks and the 
 |---|---|---|---|
 | toubra | spice/toubra.spice | | top level, includes the four blocks |
 | core | spice/core.spice, layout/core.tcl | extracted layout (C only) | OTA, output chopper (N and P quads), input and feedback choppers, SC CMFB and keeper |
-| network | spice/network.spice | schematic | 2 x Cin, 2 x Cfb, biased pseudo-resistors, estimated wire loads |
+| network | spice/network.spice | schematic | 2 x Cin, 2 x Cfb as a 125 fF unit and banks of 1, 2 and 4 units with their switches, the reset switches, biased pseudo-resistors, estimated wire loads |
+| decoder | spice/decoder.spice | schematic | bank enables en1, en2, en4 and their complements from g1 g0 |
 | clocks | spice/clocks.spice | schematic | non-overlapping clock driver |
 | bias | spice/bias.spice | schematic | mirrors from iref, wide-swing cascode bias, vcm divider, decoupling |
 | model | model/toubra.sv, model/bench.sv | behavioural | real-number SystemVerilog model run in Verilator, with its parameters from the blocks at each corner |
