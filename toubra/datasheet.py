@@ -259,6 +259,22 @@ def track_lines(root):
     return lines if found else ["The track bench has not been run (make track)."]
 
 
+def reset_lines(root):
+    spec = Path(root) / "build" / "signoff" / "toubra" / "spec" / "reset"
+    lines = ["| Corner | rst falls to first phase | rst falls to settled within 0.1 % | vcm at rst falling | Run |",
+             "|---|---|---|---|---|"]
+    found = False
+    for corner in ("tt", "ss_cold"):
+        path = spec / corner / "post.log"
+        if path.is_file():
+            values = logged(path)
+            phase = "phase 1" if values["first_phase_is_ph1"] else "phase 2"
+            lines.append(f"| {corner} | {values['first_phase_us']:.1f} us ({phase}) | {values['settle_us']:.1f} us | "
+                         f"{values['vcm_at_fall_mv']:+.3f} mV | {path.parent.relative_to(root)} |")
+            found = True
+    return lines if found else ["The reset bench has not been run (make signoff)."]
+
+
 def build(root="."):
     root = Path(root)
     limits = limits_of(root)
@@ -389,6 +405,31 @@ def build(root="."):
         "(doc/notes/adc-track-time.md). Sampling without the mid-scale reset has not been simulated.",
         "",
         *image("period", "One chop period"),
+        "### Reset for a switched bridge",
+        "",
+        "While rst is high the clock driver holds ph1 and ph2 low, the state of the non-overlap gap, so the input and "
+        "feedback choppers are open. Every plate of Cin and Cfb is tied to vcm and the outputs are joined. The bridge "
+        "can then be switched on or off. When rst falls the switches open, and the clock restarts with a whole phase at "
+        "the next clk edge of either direction, at most 25 us later. The sequence of the reset bench (benches/reset.sp):",
+        "",
+        "| Event | Time |",
+        "|---|---|",
+        "| g1 g0 set, where the gain changes | 2 us before rst rises |",
+        "| rst rises, amplifier at full scale | 15 us |",
+        "| bridge supply and imbalance off, then on again | ramps from 16 us and from 18 us, 1 us each |",
+        "| rst falls, at least 10 us after it rose and 5 us after the bridge is on | 30.1 us, just after a rising clk edge |",
+        "| first phase (phase 2, at the falling clk edge) | 55 us |",
+        "| output settled within 0.1 % of full scale, averaged over a sliding period | see below |",
+        "",
+        *reset_lines(root),
+        "",
+        "The minimum high time of rst is 10 us. It is set by vcm, the tap of a 320 kOhm divider with 3.9 pF, which "
+        "rst rising moves by up to 4.8 mV and which is back within 1 mV after at most 4.9 us over the four corners "
+        "(make reset-records, doc/notes/input-reset.md). Raise rst before the bridge is switched off, change g1 g0 "
+        "before rst rises, and let rst fall at least 5 us after the bridge is on. The reset was simulated with the "
+        "bridge common mode at half of vdd only. A bridge on another supply, whose common mode steps xp and xn when "
+        "rst falls, has not been simulated, so no wider range is stated.",
+        "",
         "## Behavioural model",
         "",
         "A real-number SystemVerilog model (model/toubra.sv, run in Verilator) carries the OTA's gain and pole, the "
