@@ -11,7 +11,7 @@ IREF vdd_dut iref 5u
 RREF vdd_dut iref 100Meg
 
 XBIAS vdd_dut 0 iref vbp vbpc vbnc vbn vcm bias
-XCLOCKS vdd_dut 0 clk 0 ph1 ph1b ph2 ph2b clocks
+XCLOCKS vdd_dut 0 clk 0 ph1 ph1b ph2 ph2b hold clocks
 
 * GAIN SETTING
 * g1 g0 as in the amplifier for the deck's gain (8, 16, 32 or 64), decoded once for every copy below

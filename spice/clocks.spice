@@ -1,4 +1,4 @@
-.subckt clocks vdd vss clk rst ph1 ph1b ph2 ph2b
+.subckt clocks vdd vss clk rst ph1 ph1b ph2 ph2b hold
 
 * INPUT BUFFER
 * The pull-up of the first inverter is kept weak so that clk_bar rises late by about
@@ -60,9 +60,12 @@ xdelay2b_p feedback2 delay2 vdd vdd sg13_hv_pmos w=1u l=5.5u ng=1 $ mirror of ph
 * hold follows rst up at once and comes down at the first clk edge of either direction with rst low, so the
 * clock restarts with a whole phase 1 after a rising edge or a whole phase 2 after a falling one, at most
 * half a period after rst falls. Each flop is set by rst itself, so a pulse shorter than a period also ends on
-* an edge. Their own clock inverters keep the loads of clk_bar and clk_true as they were.
-xflop_clk1_n flop_clk_bar clk vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ minimum, static logic
-xflop_clk1_p flop_clk_bar clk vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times n for equal edges
+* an edge. Their own clock gate keeps the loads of clk_bar and clk_true as they were, and it clocks the flops
+* only while hold is high, so that in normal operation they stay still at the chop edges.
+xflop_clk1_n flop_clk_bar clk flop_gate vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ NAND of clk and hold, twice n in series
+xflop_clk1_hold_n flop_gate hold vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ as xflop_clk1_n
+xflop_clk1_p flop_clk_bar clk vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times the inverter n
+xflop_clk1_hold_p flop_clk_bar hold vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ as xflop_clk1_p
 xflop_clk2_n flop_clk flop_clk_bar vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ minimum, static logic
 xflop_clk2_p flop_clk flop_clk_bar vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times n for equal edges
 

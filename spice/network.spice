@@ -1,4 +1,4 @@
-.subckt network ap an xp xn fp fn outp outn vcm rst en1 en1b en2 en2b en4 en4b vdd vss vbn
+.subckt network ap an xp xn fp fn outp outn vcm hold en1 en1b en2 en2b en4 en4b vdd vss vbn
 
 * INPUT CAPACITORS
 * Each Cin is one 8 pF plate rather than 32 unit cells, because every cap_cmim carries a 55 mOhm series resistor
@@ -44,16 +44,17 @@ xbank4_n_p bank4_n en4b fn vdd sg13_hv_pmos w=4u l=0.45u ng=1 $ as xbank4_p_p
 xbank4_n_off bank4_n en4b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as xbank4_p_off
 
 * RESET SWITCHES
-* While rst is high every plate of Cin and Cfb sits at vcm, so neither capacitor holds charge when it falls,
-* and the outputs are held together because nothing else holds their difference in the gap state. NMOS alone
+* While hold is high every plate of Cin and Cfb sits at vcm, so neither capacitor holds charge when it falls,
+* and the outputs are held together because nothing else holds their difference in the gap state. hold comes
+* from the clock driver, so the switches open at the clk edge that restarts the clock and not while it waits. NMOS alone
 * serves, since every node is near mid-rail. The island switches are small to keep their charge off xp/xn.
-xreset_ap ap rst vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ with xreset_xp empties 8 pF in under 1 us
-xreset_an an rst vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as xreset_ap
-xreset_xp xp rst vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ minimum, 0.1 fC of channel charge
-xreset_xn xn rst vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ as xreset_xp
-xreset_fp fp rst vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ up to 1 pF of Cfb
-xreset_fn fn rst vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as xreset_fp
-xreset_out outp rst outn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ outputs held together, CMFB keeps the level
+xreset_ap ap hold vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ with xreset_xp empties 8 pF in under 1 us
+xreset_an an hold vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as xreset_ap
+xreset_xp xp hold vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ minimum, 0.1 fC of channel charge
+xreset_xn xn hold vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ as xreset_xp
+xreset_fp fp hold vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ up to 1 pF of Cfb
+xreset_fn fn hold vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as xreset_fp
+xreset_out outp hold outn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ outputs held together, CMFB keeps the level
 
 * BIAS CURRENTS
 xreference_1 bias_p vbn reference_1 vss sg13_hv_nmos w=0.3u l=10u ng=1 $ four in series take 1/90 of the 5 uA sink unit

@@ -48,3 +48,5 @@ of a nanosecond into a rising edge of the bench clock source while only the benc
 switching. That inverter drove nothing but the first gates of the clocks block. The harness now puts
 20 fF of wire load on clk, as the clock line from the logic has, and no run has stopped at an edge
 since. The trials are in the note on the crossings.
+With the clock hold of the input reset the stop came back at ff_cold, and the load is now 40 fF (the
+note on the clock edge load).

@@ -81,7 +81,8 @@ We ran the failing deck and copies of the start-up bench with one change each.
 A smaller step or a slower edge only moved the stop, so neither is a fix. Every stop fell while the
 inverter's input passed the turn-on of one of its devices, and the inverter then drove nothing but the
 first gates of the clocks block, a node of a few fF. The clock line from the logic has wire
-capacitance, so the harness now carries 20 fF on clk. With it the gain and start-up benches ran
+capacitance, so the harness then carried 20 fF on clk (40 fF since the clock hold, see the note on
+the clock edge load). With it the gain and start-up benches ran
 through at the four locked corners and the four crossings, and so did every run of the table above
 and of the whole sign-off run recorded in cpu-time.md. The mechanism inside ngspice was not traced, so
 this rests on those runs.

@@ -2,16 +2,17 @@
 
 While rst is high the clock driver holds ph1 and ph2 low, and the reset switches of the network tie
 ap, an, xp, xn, fp and fn to vcm and join outp to outn. When rst falls the switches open at once, but
-the clock stays held until the next rising clk edge, so the first phase after a reset is always a
-whole phase 1.
+the clock stays held until the next clk edge of either direction, so the first phase after a reset
+is a whole phase 1 after a rising edge or a whole phase 2 after a falling one, at most 25 us later.
 
 ## Clock hold
 
-spice/clocks.spice gains a third input, hold, on both NOR latches. hold rises with rst through one NOR
-and an inverter (about 6 ns at tt) and falls only at a rising clk edge with rst low. It comes from a
-master-slave flop clocked by its own pair of inverters, so the loads of clk_bar and clk_true are as
-before. rst sets both latches of the flop directly, so a pulse of rst that contains no rising clk edge
-also ends on one. The hold PMOS sits at the vdd end of each latch's pull-up stack and is 12 um wide,
+spice/clocks.spice gains a third input, hold, on both NOR latches. hold rises with rst (about 6 ns at
+tt) and falls at the first clk edge with rst low. It comes from two master-slave flops, one taking
+the rising and one the falling clk edge, clocked by their own pair of inverters, so the loads of
+clk_bar and clk_true are as before. hold is the NOR of their two released outputs, so whichever
+flop sees its edge first releases the clock. rst sets every latch of both flops directly, so a
+pulse of rst that contains no clk edge also ends on one. The hold PMOS sits at the vdd end of each latch's pull-up stack and is 12 um wide,
 so the two original devices keep their sizes and the stack keeps its resistance.
 
 The normal clock at tt (model_clock.sp, rst low) before and after the change:
@@ -71,9 +72,16 @@ restarts with phase 2 or a short phase, when the last three period means spread 
 band, or when the EMF is missing.
 
 The windows slide, so settle_us is what a converter averaging one period at any phase would see. It
-cannot be less than one period after the first phase, and the first phase comes up to one period
-after rst falls. rst falling just after a rising clk edge therefore gives about 100.5 us, against the
-55.5 us of the row, where rst falls 5 us before a rising edge.
+cannot be less than one period after the first phase.
+
+## Release on a rising edge only
+
+The first hold flop took the rising clk edge alone, so the first phase came up to one period after
+rst fell. The row then read 55.5 us with rst falling 5 us before a rising edge, but rst falling just
+after one gives about 100.5 us, over the 100 us of reset_settle. The falling-edge flop was added, and
+the row now lets rst fall 0.1 us after a rising edge (30.1 us), the latest release: the clock
+restarts with phase 2 at 55 us and reset_settle reads 75.5 us at tt and at ss_cold, gain_change
+76.5 us at tt (signoff sim in the reset worktree, extracted core).
 
 ## Minimum high time
 
@@ -98,8 +106,8 @@ CPU time is that of one ngspice thread.
 
 | Figure | tt | ss_cold | CPU per run | Run folder |
 |---|---|---|---|---|
-| reset_settle (settle_us) | 55.5 us | 55.5 us | 33 s | build/runs/reset_settle |
-| gain_change (settle_us, 32 to 64, 1 mV/V) | 56.5 us | | 27 s | build/runs/reset_tt |
+| reset_settle (settle_us), rising-edge release | 55.5 us | 55.5 us | 33 s | build/runs/reset_settle |
+| gain_change (settle_us, 32 to 64, 1 mV/V), rising-edge release | 56.5 us | | 27 s | build/runs/reset_tt |
 | offset_reset, 5 samples | 8.1 to 23.3 uV | | 22 s | build/runs/reset_settle |
 | offset_reset, nominal | 0.048 uV | | 22 s | build/runs/offset_nominal |
 | rst falling 5 us after the bridge comes on (settle_us) | 55.5 us | 55.5 us | 28 s | build/runs/reset_bridge_5us |
@@ -121,3 +129,15 @@ at 1.65 V is more than vcm recovers in 8 us. The bench now changes the gain 2 us
 so the charge lands on the islands and the reset clears it. The datasheet sequence is the same: set
 g1 g0, then reset. At gain 64 and 2 mV/V the output (422 mV) left the common mode 70 mV low and did
 not settle within the run, so the row uses 1 mV/V, the full scale at gain 64.
+
+The offset_reset samples and the records above were run with the rising-edge release and have not
+been run again with the second flop.
+
+## Common mode at gain 64 and full scale
+
+The gain bench at gain 64 and tt, with the output common mode saved (a copy of benches/gain.sp, not
+kept), shows the common mode 12 mV below vcm when the bridge is balanced, 38 mV below at +-0.5 mV/V
+and 66.7 mV below at +-2 mV/V, while the CMFB control line moves by under 0.5 mV. The reset bench's
+settling check, which also asks the common mode to be within 50 mV of vcm, therefore never settles
+at gain 64 and 2 mV/V. This is the amplifier in normal operation, not the reset. The cause has not
+been traced, and gain_change runs at 1 mV/V.
