@@ -11,8 +11,12 @@ TOUBRA input-referred shift from synchronous supply ripple
 * the gain in period 5. The ripple switches 1 us before each period boundary, because a supply step
 * on a clk edge stopped ff_cold sample 3 with "timestep too small" at node inp.
 .param tchop=50u tstart=5u tstop=305u fripple=420k ripple=20m
+* The maximum step gives 24 points per ripple period, 99 ns at 420 kHz. Against 20 ns it moved the
+* figure by at most 0.004 uV on the same samples and cut one run at tt from 66 s to 34 s of CPU
+* (doc/notes/cpu-time.md).
+.param tmax={1/(24*fripple)}
 .param ton={tstart+2*tchop-1u} tquad={tstart+3*tchop-1u} toff={tstart+4*tchop-1u}
-.csparam tchop=tchop tstart=tstart tstop=tstop
+.csparam tchop=tchop tstart=tstart tstop=tstop tmax=tmax
 
 BVDD vdd 0 V = {vdd} + {ripple}*(u(time-{ton})*u({tquad}-time)*sin(2*pi*{fripple}*(time-{tstart}))
 + + u(time-{tquad})*u({toff}-time)*cos(2*pi*{fripple}*(time-{tstart})))
@@ -31,7 +35,7 @@ XDUT vdd_dut 0 inp inn outp outn clk iref g1 g0 rst toubra
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(imb) v(vbr)
-tran 10n $&tstop 0 20n
+tran 10n $&tstop 0 $&tmax
 let vout = v(outp)-v(outn)
 let emf = (v(imb)-v(vbr))/2
 wrdata ripple.dat vout emf

@@ -9,7 +9,10 @@ TOUBRA residual offset change from 3.2 V to 3.3 V
 * need not settle through the pseudo-resistors. One period settles and the next is averaged. Only the
 * 3.3 V run steps 0.5 mV/V in at period 2 for the gain, which moves by far less than 0.1 % at 3.2 V.
 .param tchop=50u tstart=5u tlow=105u tstop=205u
-.csparam tchop=tchop tstart=tstart tlow=tlow tstop=tstop
+* The supplies are DC, so only the chop edges need short steps. A 200 ns maximum step against 50 ns
+* moved the figure by at most 0.012 uV on the same samples (doc/notes/cpu-time.md).
+.param tmax=200n
+.csparam tchop=tchop tstart=tstart tlow=tlow tstop=tstop tmax=tmax
 
 VDD vdd 0 {vdd}
 VBR vbr 0 {vdd}
@@ -30,7 +33,7 @@ save v(outp) v(outn) v(imb) v(vbr) v(vdd)
 * 3.2 V
 alterparam vdd = 3.2
 reset
-tran 10n $&tlow 0 50n
+tran 10n $&tlow 0 $&tmax
 let vout = v(outp)-v(outn)
 let emf = (v(imb)-v(vbr))/2
 let supply = v(vdd)
@@ -39,7 +42,7 @@ wrdata supply_low.dat vout emf supply
 * 3.3 V
 alterparam vdd = 3.3
 reset
-tran 10n $&tstop 0 50n
+tran 10n $&tstop 0 $&tmax
 let vout = v(outp)-v(outn)
 let emf = (v(imb)-v(vbr))/2
 let supply = v(vdd)

@@ -161,3 +161,124 @@ way. The rows below follow those findings, and the cases that failed on the way,
        pseudo-resistors, which keep servoing x against vos through the feedback chopper.
      - tests/test_behaviour.py (held offset and servo against known answers), and the duty slopes of
        `make model` beside the transistors (doc/notes/behavioural-model.md).
+
+Modes beyond the specification
+------------------------------
+
+The plan's modes (programmable gain, the input reset and the ripple-reduction loop) were reviewed
+before they were built, as MD1 to MD5. The rows below follow those findings, and the cases that
+failed while the gain settings and the reset were built. The figures come from the whole
+`signoff run` of signoff/toubra.toml on 2026-12-22 (build/signoff/toubra, extracted core, the other
+blocks as schematics) unless a row names another run. The ripple-reduction loop is not built yet, so
+MD3 and MD5 are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MD1
+     - Releasing the reset with xp/xn held at vcm and the input chopper running leaves half a chop
+       phase of the signal on Cin, and the error decays only over R Cfb (2.4 ms at tt).
+     - critical
+     - While rst is high the clock driver holds ph1 and ph2 low (the gap state), and the reset
+       switches tie ap, an, xp, xn, fp and fn to vcm and join the outputs. The switches follow the
+       clock driver's hold, so they open at the clk edge that restarts the clock with a whole phase.
+     - The reset_settle row (75.5 us at tt and ss_cold, at most 100 us), whose measurement fails
+       unless ph1 and ph2 stayed low through the reset and the first phase is whole; offset_reset
+       (7.66 uV worst of 5 samples at tt) and gain_change (76.5 us).
+   * - MD2
+     - A bridge that comes on while xp/xn are tied to vcm lifts vcm through Cin, and a release
+       before vcm recovers leaves extra common mode on the islands.
+     - major
+     - The input chopper is open through the reset, so the bridge step does not reach Cin. The
+       datasheet sets a minimum high time of rst of 10 us, from the vcm recovery after rst rises,
+       and the reset bench measurement fails when rst falls with vcm 1 mV or more from its level.
+     - `make reset-records`: the vcm recovery at the four corners and rst falling 5 us after the
+       bridge comes on at tt and ss_cold (doc/notes/input-reset.md). The reset_settle deck itself
+       lets rst fall 5 us after the bridge is on.
+   * - MD3
+     - With the choppers static the ripple-reduction loop closes a servo around the OTA.
+     - major
+     - Planned: the integrator held at zero while rrl is low, its input opened while rst is high.
+     - Open: the ripple-reduction loop is not built.
+   * - MD4
+     - The mode rows would take CI past its time budget.
+     - major
+     - The mode rows run at the fewest corners that judge them, the gain rows stop their deck after
+       the last period they read, the ripple bench is not repeated per mode, and the ripple and
+       supply decks were made cheaper where their figures have a hundredfold margin.
+     - doc/notes/cpu-time.md, with the CPU time per bench before and after and the clean-clone CI
+       run.
+   * - MD5
+     - A correction at the folding nodes moves the output by 1/beta, which changes sevenfold from
+       gain 8 to gain 64.
+     - major
+     - Planned with the ripple-reduction loop.
+     - Open: the ripple-reduction loop is not built.
+   * - MC1
+     - The hold flop took the rising clk edge alone, so the first phase came up to one period after
+       rst fell, and rst falling just after a rising edge settled in about 100.5 us.
+     - major
+     - A second flop takes the falling edge, and the first edge of either direction releases the
+       clock, at most half a period after rst falls.
+     - The reset_settle row, whose deck lets rst fall 0.1 us after a rising edge, the latest release
+       (doc/notes/input-reset.md).
+   * - MC2
+     - The reset switches opened when rst fell, while the clock stayed held until the next clk edge,
+       so the islands and the outputs were left free in the gap state for up to half a period:
+       offset_reset read 90 uV on mismatch sample 3 in the clean-clone CI run.
+     - major
+     - The switches are driven by the clock driver's hold instead of rst, so they open at the edge
+       that restarts the clock.
+     - The offset_reset row, 0.23 to 7.66 uV over its 5 samples.
+   * - MC3
+     - The hold flop powered up held, which leaves the OTA without gain, first at every corner and
+       then at ss_cold alone.
+     - major
+     - Both latches are skewed towards the released state, with 14 fF capacitors from the latch
+       nodes to the rails.
+     - The startup row at every corner, and supply ramps at seven corners recorded in
+       doc/notes/input-reset.md.
+   * - MC4
+     - Changing g1 g0 while rst is high moved vcm by up to 5.6 mV, because a bank's bottom plate
+       moved between fp and vss while fp was tied to vcm.
+     - minor
+     - The sequence sets g1 g0 2 us before rst rises, so the reset clears the charge.
+     - The gain_change row, and the datasheet's reset sequence.
+   * - MC5
+     - The ripple deck switched its supply ripple on a clk edge, and ff_cold sample 3 stopped with
+       "timestep too small".
+     - minor
+     - The ripple switches 1 us before each period boundary (doc/notes/ripple-supply-step.md).
+     - The ripple row, 30 samples, none lost.
+   * - MC6
+     - With the clock hold's gates on clk, the offset bench at ff_cold lost 3 to 5 of 10 mismatch
+       samples at each gain to "timestep too small" at a bench clock edge.
+     - major
+     - The harness's clock line carries 40 fF instead of 20 fF (doc/notes/clock-edge-load.md).
+     - The offset row at ff_cold, 10 samples, none lost, and 30 runs at gains 8, 32 and 64 in one
+       signoff sim.
+   * - MC7
+     - The first track bench gave its reference run another operating point, and the chopped
+       difference read 3100 ppm at gain 8.
+     - minor
+     - Both runs share one operating point (doc/notes/adc-track-time.md).
+     - `make track`, gain 8 within 100 ppm 0.56 us after the switch closes.
+   * - MC8
+     - At gain 64 the sampled output leaves a residual of 0.08 to 0.15 % of full scale that grows
+       through the half period, so no track time holds 0.01 %.
+     - minor
+     - None; the cause has not been traced.
+     - Open. `make track` records it, and the datasheet states it.
+   * - MC9
+     - At gain 64 and 2 mV/V the output common mode sits 66.7 mV below vcm at tt, so the reset
+       bench's settling check (common mode within 50 mV) never settles there.
+     - minor
+     - None; the cause has not been traced. gain_change runs at 1 mV/V, which gives the
+       gain-32 full-scale output.
+     - Open (doc/notes/input-reset.md).

@@ -1,9 +1,10 @@
 # Input reset
 
 While rst is high the clock driver holds ph1 and ph2 low, and the reset switches of the network tie
-ap, an, xp, xn, fp and fn to vcm and join outp to outn. When rst falls the switches open at once, but
-the clock stays held until the next clk edge of either direction, so the first phase after a reset
-is a whole phase 1 after a rising edge or a whole phase 2 after a falling one, at most 25 us later.
+ap, an, xp, xn, fp and fn to vcm and join outp to outn. The switches are driven by the clock driver's
+hold, not by rst, so after rst falls they stay closed until the next clk edge of either direction,
+where the clock restarts. The first phase after a reset is a whole phase 1 after a rising edge or a
+whole phase 2 after a falling one, at most 25 us after rst falls.
 
 ## Clock hold
 
@@ -82,6 +83,22 @@ after one gives about 100.5 us, over the 100 us of reset_settle. The falling-edg
 the row now lets rst fall 0.1 us after a rising edge (30.1 us), the latest release: the clock
 restarts with phase 2 at 55 us and reset_settle reads 75.5 us at tt and at ss_cold, gain_change
 76.5 us at tt (signoff sim in the reset worktree, extracted core).
+
+## Reset switches driven by rst
+
+The switches were first driven by rst itself, so they opened when rst fell while the clock stayed
+held until the next clk edge. For up to half a period the islands and the outputs were then free in
+the gap state, with no feedback and the outputs no longer joined. In the clean-clone CI run of that
+tree, offset_reset read 90.0 uV on mismatch sample 3 (5 values from 6.6 to 90.0 uV), over the 50 uV
+limit. The network now takes hold from the clock driver in place of rst, so the switches open at the
+clk edge that restarts the clock. The whole sign-off run of signoff/toubra.toml on 2026-12-22
+(build/signoff/toubra, extracted core) then read offset_reset 0.23 to 7.66 uV over its five samples
+(the two devices added to the clocks block redraw the mismatch, so these are not the same draws), with reset_settle 75.5 us at tt and ss_cold and gain_change 76.5 us.
+
+The same change made the flops of the hold clocked through a NAND of clk and hold, so that they
+are clocked only while the clock is held and stay still at the chop edges in normal operation. Its
+two more gates on clk brought back a simulator stop at ff_cold, which the note on the clock edge
+load describes.
 
 ## Minimum high time
 
