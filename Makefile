@@ -117,7 +117,8 @@ model: deps check-corner pex
 # The datasheet is built from the latest runs, and a clean tree makes the missing ones first.
 DATASHEET_RUNS := build/signoff/toubra/report.json build/signoff/core/report.json \
 	build/mc/offset_ff_cold_extracted/spec/values.csv build/model/tt/records.json \
-	build/runs/recovery/tt/spec/recovery/tt/post.log build/runs/recovery/ss_cold/spec/recovery/ss_cold/post.log
+	build/runs/recovery/tt/spec/recovery/tt/post.log build/runs/recovery/ss_cold/spec/recovery/ss_cold/post.log \
+	build/runs/track/tt/spec/values.csv build/runs/reset_records/recovery/spec/values.csv
 
 datasheet: deps $(DATASHEET_RUNS)
 	$(PYTHON) -m toubra.datasheet
@@ -133,6 +134,13 @@ build/runs/recovery/tt/spec/recovery/tt/post.log:
 
 build/runs/recovery/ss_cold/spec/recovery/ss_cold/post.log:
 	$(MAKE) recovery CORNER=ss_cold VIEW=extracted
+
+build/runs/track/tt/spec/values.csv:
+	$(MAKE) track CORNER=tt
+
+# reset-records writes its recovery runs last
+build/runs/reset_records/recovery/spec/values.csv:
+	$(MAKE) reset-records VIEW=extracted
 
 # Reset records, judged by no row: the vcm recovery after rst rises with the bridge left on (the minimum
 # high time of rst), rst falling 5 us after the bridge comes on, and the late bridge supply with rst held

@@ -12,8 +12,8 @@ TOUBRA input-referred shift from synchronous supply ripple
 * on a clk edge stopped ff_cold sample 3 with "timestep too small" at node inp.
 .param tchop=50u tstart=5u tstop=305u fripple=420k ripple=20m
 * The maximum step gives 24 points per ripple period, 99 ns at 420 kHz. Against 20 ns it moved the
-* figure by at most 0.004 uV on the same samples and cut one run at tt from 66 s to 34 s of CPU
-* (doc/notes/cpu-time.md).
+* figure by at most 0.012 uV over the 30 samples of the sign-off, and one run at tt took 34 s of CPU
+* instead of 66 s (doc/notes/cpu-time.md).
 .param tmax={1/(24*fripple)}
 .param ton={tstart+2*tchop-1u} tquad={tstart+3*tchop-1u} toff={tstart+4*tchop-1u}
 .csparam tchop=tchop tstart=tstart tstop=tstop tmax=tmax

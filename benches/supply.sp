@@ -10,7 +10,7 @@ TOUBRA residual offset change from 3.2 V to 3.3 V
 * 3.3 V run steps 0.5 mV/V in at period 2 for the gain, which moves by far less than 0.1 % at 3.2 V.
 .param tchop=50u tstart=5u tlow=105u tstop=205u
 * The supplies are DC, so only the chop edges need short steps. A 200 ns maximum step against 50 ns
-* moved the figure by at most 0.012 uV on the same samples (doc/notes/cpu-time.md).
+* moved the figure by at most 0.021 uV over the 30 samples of the sign-off (doc/notes/cpu-time.md).
 .param tmax=200n
 .csparam tchop=tchop tstart=tstart tlow=tlow tstop=tstop tmax=tmax
 

@@ -275,6 +275,49 @@ def reset_lines(root):
     return lines if found else ["The reset bench has not been run (make signoff)."]
 
 
+def reset_records(root):
+    """The reset records of make reset-records: vcm after rst rises, rst falling 5 us after the bridge, late bridge."""
+    base = Path(root) / "build" / "runs" / "reset_records"
+    found = {"vcm": {}, "bridge_5us": {}, "recovery": {}}
+    for kind, bench in (("vcm", "reset_record"), ("bridge_5us", "reset_record"), ("recovery", "recovery")):
+        for path in sorted((base / kind / "spec" / bench).glob("*/post.log")):
+            corner = next((name for name in CORNERS if path.parent.name.startswith(name + "_") or path.parent.name == name), None)
+            if corner is not None:
+                found[kind][corner] = (logged(path), path.parent.relative_to(root))
+    return found
+
+
+def reset_record_lines(root):
+    records = reset_records(root)
+    lines = []
+    if records["vcm"]:
+        lines += ["| Corner | vcm step when rst rises | vcm back within 1 mV after | Run |", "|---|---|---|---|"]
+        lines += [f"| {corner} | {values['vcm_peak_mv']:.2f} mV | {values['vcm_recovery_us']:.2f} us | {run} |"
+                  for corner, (values, run) in records["vcm"].items()]
+        lines += [""]
+    else:
+        lines += ["The vcm records have not been run (make reset-records).", ""]
+    if records["bridge_5us"]:
+        lines += ["With rst falling 5 us after the bridge comes on, the output settles within 0.1 % of full scale "
+                  + ", ".join(f"{values['settle_us']:.1f} us after rst falls at {corner} ({run})"
+                              for corner, (values, run) in records["bridge_5us"].items()) + ".", ""]
+    if records["recovery"]:
+        lines += ["With the bridge supply ramped 200 us after vdd and rst held high from power-up until 220 us, the output "
+                  "is within 1 % of its settled value "
+                  + ", ".join(f"{values['recovery_us']:.0f} us after the bridge ramp at {corner} ({run})"
+                              for corner, (values, run) in records["recovery"].items())
+                  + ", against the recovery without the reset in the table above.", ""]
+    return lines
+
+
+def vcm_worst(root):
+    records = reset_records(root)["vcm"]
+    if not records:
+        return None
+    return (max(values["vcm_peak_mv"] for values, _ in records.values()),
+            max(values["vcm_recovery_us"] for values, _ in records.values()))
+
+
 def build(root="."):
     root = Path(root)
     limits = limits_of(root)
@@ -282,6 +325,7 @@ def build(root="."):
     spec = root / "build" / "signoff" / "toubra" / "spec"
 
     settle, droop = edge_settling(*chop_period(spec), 1)
+    vcm = vcm_worst(root)
     ripple = {corner: logged(spec / "gain" / corner / "post.log").get("ripple_mv") for corner in CORNERS}
 
     model_records = root / "build" / "model" / "tt" / "records.json"
@@ -424,12 +468,14 @@ def build(root="."):
         *reset_lines(root),
         "",
         "The minimum high time of rst is 10 us. It is set by vcm, the tap of a 320 kOhm divider with 3.9 pF, which "
-        "rst rising moves by up to 4.8 mV and which is back within 1 mV after at most 4.9 us over the four corners "
-        "(make reset-records, doc/notes/input-reset.md). Raise rst before the bridge is switched off, change g1 g0 "
+        + (f"rst rising moves by up to {vcm[0]:.2f} mV and which is back within 1 mV after at most {vcm[1]:.2f} us over "
+           f"the {len(reset_records(root)['vcm'])} corners below " if vcm else "rst rising moves (the records below have not been run) ")
+        + "(make reset-records, doc/notes/input-reset.md). Raise rst before the bridge is switched off, change g1 g0 "
         "before rst rises, and let rst fall at least 5 us after the bridge is on. The reset was simulated with the "
         "bridge common mode at half of vdd only. A bridge on another supply, whose common mode steps xp and xn when "
         "rst falls, has not been simulated, so no wider range is stated.",
         "",
+        *reset_record_lines(root),
         "## Behavioural model",
         "",
         "A real-number SystemVerilog model (model/toubra.sv, run in Verilator) carries the OTA's gain and pole, the "

@@ -244,7 +244,10 @@ def block_parameters(folder, header, netlist, gain=32):
 def bench(folder, header, netlist, vdd, gain=32):
     folder = Path(folder)
     parameters = block_parameters(folder, header, netlist, gain)
-    gain_run = simulate(ROOT / "benches" / "gain.sp", folder / "gain", header, netlist, settings={"gain": gain})
+    # The run stops after period 7, the last that gain_db and the offset read, as the gain rows of the
+    # other settings do; it saves a fifth of the run and reads the same gain to the last digit.
+    gain_run = simulate(ROOT / "benches" / "gain.sp", folder / "gain", header, netlist,
+                        settings={"gain": gain, "tstop": 405e-6})
     transistor_db, parameters["charge_offset_v"] = transistor_gain(gain_run)
     parameters["vdd"] = vdd
     parameters["gain"] = gain

@@ -76,31 +76,57 @@ met on the way, with their causes and fixes, are in doc/notes.
 The datasheet, doc/datasheet.md, gives every row at every corner with its run, the conditions of use,
 the behavioural model's figures and the main curves. `make datasheet` builds it from the latest runs.
 The short summary below comes from one `make signoff` on 2026-12-22 (`signoff run` of
-signoff/toubra.toml and then signoff/core.toml) on the extracted core, with the bias, clocks and
-network as schematics and the kit's hv MOS models and wcs/bcs passives as the corners set them. signoff labels these rows "on the
-schematic" because three of the four blocks are schematics; each run's cells.spice holds the core's
-merged extraction. Mismatch rows ran 10 fixed-seed samples at tt, ss_hot and ff_cold, none lost.
-Noise is an estimate from .noise with the choppers static.
+signoff/toubra.toml and then signoff/core.toml, 16 min 22 s of wall time) on the extracted core,
+with the bias, clocks, decoder and network as schematics and the kit's hv MOS models and wcs/bcs
+passives as the corners set them. signoff labels these rows "on the schematic" because four of the
+five blocks are schematics; each run's cells.spice holds the core's merged extraction. Mismatch rows
+ran 10 fixed-seed samples at tt, ss_hot and ff_cold (5 at tt for the mode rows), none lost. Noise is
+an estimate from .noise with the choppers static. Every locked row runs at gain 32 with rst low.
 
 | Row | Limit | Worst figure | Where | View | Run folder (under build/signoff/toubra/spec) | Status |
 |---|---|---|---|---|---|---|
 | function_tt (chopped gain, -2 to +2 mV/V) | 29.1 to 31.1 dB | 30.07 dB | tt | extracted | gain/tt | met |
-| function (the same, every corner) | 29.1 to 31.1 dB | 30.07 dB | ss_hot | extracted | gain/ss_hot | met |
-| gain | 29.8 to 30.4 dB | 30.07 dB | ss_hot | extracted | gain/ss_hot | met |
-| bandwidth | at least 120 kHz | 504 kHz | ss_hot | extracted | bandwidth/ss_hot | met |
-| offset | at most 50 uV | 2.20 uV | tt sample 1 | extracted | offset/tt_sample_1 | met |
-| offset_supply | at most 10 uV | 0.047 uV | ss_hot sample 3 | extracted | supply/ss_hot_sample_3 | met |
-| ripple | at most 20 uV | 0.042 uV | ff_cold sample 5 | extracted | ripple/ff_cold_sample_5 | met |
-| noise (estimate from .noise) | at most 35 nV/rtHz | 21.3 nV/rtHz | ss_hot | extracted | noise/ss_hot | met |
+| function (the same, every corner) | 29.1 to 31.1 dB | 30.06 to 30.08 dB | every corner | extracted | gain/CORNER | met |
+| gain | 29.8 to 30.4 dB | 30.06 to 30.08 dB | every corner | extracted | gain/CORNER | met |
+| bandwidth | at least 120 kHz | 460 kHz | ss_hot | extracted | bandwidth/ss_hot | met |
+| offset | at most 50 uV | 3.29 uV | ss_hot sample 2 | extracted | offset/ss_hot_sample_2 | met |
+| offset_supply | at most 10 uV | 0.070 uV | ff_cold sample 4 | extracted | supply/ff_cold_sample_4 | met |
+| ripple | at most 20 uV | 0.047 uV | ff_cold sample 6 | extracted | ripple/ff_cold_sample_6 | met |
+| noise (estimate from .noise) | at most 35 nV/rtHz | 23.0 nV/rtHz | ss_hot | extracted | noise/ss_hot | met |
 | power | at most 600 uW | 351 uW | tt | extracted | power/tt | met |
 | ota_gain | at least 70 dB | 103 dB | ss_hot | extracted | ota/ss_hot | met |
-| stability_dm | at least 60 deg | 87.7 deg | ff_cold | extracted | loop/ff_cold | met |
+| stability_dm | at least 60 deg | 87.8 deg | ff_cold | extracted | loop/ff_cold | met |
 | stability_cm | at least 45 deg | 81.3 deg | ff_cold | extracted | loop/ff_cold | met |
 | startup | at most 1000 us | 105 us | every corner | extracted | startup/tt | met |
-| model (model gain minus transistor gain) | -0.2 to 0.2 dB | +0.034 dB | ss_hot | model against extracted | model/ss_hot | met |
-| noise_stretch (stretch) | at most 25 nV/rtHz | 21.3 nV/rtHz | ss_hot | extracted | noise/ss_hot | met |
-| ripple_stretch (stretch) | at most 5 uV | 0.042 uV | ff_cold sample 5 | extracted | ripple/ff_cold_sample_5 | met |
-| output_ripple (reported) | none | 0.16 mV | ss_hot | extracted | gain/ss_hot | reported |
+| model (model gain minus transistor gain) | -0.2 to 0.2 dB | +0.038 dB | ss_hot | model against extracted | model/ss_hot | met |
+| noise_stretch (stretch) | at most 25 nV/rtHz | 23.0 nV/rtHz | ss_hot | extracted | noise/ss_hot | met |
+| ripple_stretch (stretch) | at most 5 uV | 0.047 uV | ff_cold sample 6 | extracted | ripple/ff_cold_sample_6 | met |
+| output_ripple (reported) | none | 0.035 to 0.20 mV | tt worst | extracted | gain/tt | reported |
+
+The project's own rows for the modes, from the same run (setting in the run folder's name):
+
+| Row | Limit | Worst figure | Where | Run folder (under build/signoff/toubra/spec) | Status |
+|---|---|---|---|---|---|
+| gain_g8 | 17.76 to 18.36 dB | 18.04 dB | tt, ss_hot | gain/tt_gain_8_tstop_0.000405 | met |
+| gain_g16 | 23.78 to 24.38 dB | 24.05 dB | tt, ss_hot | gain/tt_gain_16_tstop_0.000405 | met |
+| gain_g64 | 35.82 to 36.42 dB | 36.07 to 36.08 dB | tt, ss_hot | gain/ss_hot_gain_64_tstop_0.000405 | met |
+| function_g64 (-2 to +2 mV/V, 422 mV of output) | 35.82 to 36.42 dB | 36.07 dB | ss_cold | gain/ss_cold_gain_64 | met |
+| bandwidth_g64 | at least 120 kHz | 243 kHz | ss_hot | bandwidth/ss_hot_gain_64 | met |
+| stability_dm_g8 | at least 60 deg | 82.3 deg | ff_cold | loop/ff_cold_gain_8 | met |
+| noise_g8 | at most 35 nV/rtHz | 23.0 nV/rtHz | ss_hot | noise/ss_hot_gain_8 | met |
+| offset_g8 | at most 50 uV | 3.50 uV | tt sample 2 of 5 | offset/tt_gain_8_sample_2 | met |
+| offset_g64 | at most 50 uV | 3.14 uV | tt sample 2 of 5 | offset/tt_gain_64_sample_2 | met |
+| model_g8 | -0.2 to 0.2 dB | +0.023 dB | tt | model/tt_gain_8 | met |
+| model_g64 | -0.2 to 0.2 dB | +0.038 dB | tt | model/tt_gain_64 | met |
+| reset_settle | at most 100 us | 75.5 us | tt, ss_cold | reset/tt | met |
+| offset_reset | at most 50 uV | 7.66 uV | tt sample 5 of 5 | reset/tt_imbalance_0_tstop_160u_sample_5 | met |
+| gain_change (32 to 64 with a reset, 1 mV/V) | at most 100 us | 76.5 us | tt | reset/tt_gain_64_gain_before_32_imbalance_1 | met |
+| output_ripple_mismatch (reported) | none | 5.44 mV peak to peak | ss_hot sample 10 | offset/ss_hot_sample_10 | reported |
+| half_period_difference (reported) | none | 4.28 mV | ss_hot sample 10 | offset/ss_hot_sample_10 | reported |
+
+The last two rows read the offset runs of the locked offset row (30 samples), with no simulation of
+their own. The OTA's offset leaves the output chopper as a square wave, which the nominal
+output_ripple row does not show; the ripple-reduction loop of the plan is not built.
 
 Both configurations end with SIGNOFF PASS.
 
@@ -114,13 +140,54 @@ extracted core:
 | coupling_xp_fp, coupling_xn_fn | at most 2 fF | 0.011 fF, 0.024 fF | extracted (Magic) | coupling/tt |
 | coupling_xp_fn, coupling_xn_fp | at most 2 fF | 0.0015 fF, 0.014 fF | extracted (Magic) | coupling/tt |
 
-Three planted faults are caught: the network's fp and fn swapped at the top level (function_tt), the
+Four planted faults are caught: the network's fp and fn swapped at the top level (function_tt), the
 clock driver's ph1b buffer fed from drive1 instead of drive1b, which shorts the output chopper's N quad
-and drops the OTA gain that the model also takes to -55.6 dB (ota_gain), and ph1 routed beside xp in
-the layout (clock_coupling, 3830 aF). 100 offset samples at ff_cold on the extracted core read at most 2.97 uV and 30
+and drops the OTA gain that the model also takes to -55.6 dB (ota_gain), the decoder's two-unit bank
+enable taken from g0 instead of g1 (gain_g16 at tt and ss_hot), and ph1 routed beside xp in the
+layout (clock_coupling, 3830 aF). 100 offset samples at ff_cold on the extracted core read at most 2.97 uV and 30
 supply samples at most 0.036 uV, none lost (doc/notes/extracted-operating-point.md). The corner
 crossings outside the locked corners are in doc/notes/crossings.md, and the model against the
 transistors in doc/notes/behavioural-model.md.
+
+## Modes
+
+The gain pins g1 g0 switch the feedback capacitors (doc/notes/gain-settings.md):
+
+| g1 g0 | Gain | Cfb per side | Full scale at 2 mV/V and 3.3 V |
+|---|---|---|---|
+| 0 0 | 8 (18.06 dB) | 1000 fF | 53 mV |
+| 0 1 | 16 (24.08 dB) | 500 fF | 106 mV |
+| 1 0 | 32 (30.10 dB) | 250 fF | 211 mV |
+| 1 1 | 64 (36.12 dB) | 125 fF | 422 mV |
+
+While rst is high the clock driver holds ph1 and ph2 low (the gap state of the non-overlap), so the
+input and feedback choppers are open, and switches driven by the clock driver's hold tie ap, an,
+xp, xn, fp and fn to vcm and join outp to outn. When rst falls, the clock and the switches wait for
+the next clk edge of either direction and then restart with a whole phase. The reset bench
+(benches/reset.sp) runs this sequence, and the times below are those of its reset_settle run at tt:
+
+| Event | Time |
+|---|---|
+| g1 g0 set, where the gain changes | 2 us before rst rises |
+| rst rises, amplifier at full scale | 15 us |
+| bridge supply and imbalance ramp off, then on again | from 16 us and from 18 us, 1 us each |
+| rst falls, 15.1 us after it rose and 11.1 us after the bridge is fully on | 30.1 us, 0.1 us after a rising clk edge, the latest release |
+| switches open, clock restarts with phase 2 | 55 us, the next (falling) clk edge |
+| output within 0.1 % of full scale of its settled value, averaged over a sliding period | 105.6 us (reset_settle 75.5 us) |
+
+Conditions of use for the modes:
+
+- Change g1 g0 only before a reset: set them, then raise rst. Changing them while rst is high moved
+  vcm by up to 5.6 mV (doc/notes/input-reset.md).
+- rst must stay high at least 10 us, the time vcm needs to come back within 1 mV after the charge
+  that flows into it when rst rises (at most 4.9 us over the four corners in the records of
+  doc/notes/input-reset.md), and must fall at least 5 us after the bridge is on.
+- The reset was simulated with the bridge common mode at half of vdd only, that is a bridge on the
+  amplifier's own supply. A bridge whose common mode differs when rst falls has not been simulated,
+  so no wider range is stated.
+- An ADC that resets its 2 pF sampling capacitors to mid-scale and tracks from 12.5 us after each clk
+  edge needs the track times of `make track` in the datasheet's conditions of use (gains 8 and 64 at
+  tt). At gain 64 no track time holds 0.01 % (doc/notes/adc-track-time.md).
 
 ## Use
 
@@ -146,6 +213,8 @@ Other targets:
 | `make picture` | doc/core_layout.png from the GDS |
 | `make budget` | the error budget: every offset, noise, gain and supply term beside the figure measured for it and its run, referred to a 2 mV/V bridge |
 | `make model CORNER=tt` | the model bench, then the long records on the model (linearity, ripple fold from 20 kHz to 1 MHz, duty cycle, a 2000-period offset record) beside transistor ripple and duty points, into build/model/CORNER |
+| `make track` | the ADC track bench at gains 8 and 64 at tt, for the datasheet's track times |
+| `make reset-records` | the reset records judged by no row: vcm after rst rises at four corners, rst falling 5 us after the bridge, and the late bridge supply with the reset |
 | `make recovery CORNER=tt` | the output's recovery when the bridge supply ramps 200 us after vdd (benches/records.toml) |
 | `make datasheet` | doc/datasheet.md and its plots from the latest runs, making any that are missing |
 | `make signoff` | the whole `signoff run` of both configurations |
