@@ -212,8 +212,8 @@ MD3 and MD5 are open.
      - The mode rows run at the fewest corners that judge them, the gain rows stop their deck after
        the last period they read, the ripple bench is not repeated per mode, and the ripple and
        supply decks were made cheaper where their figures have a hundredfold margin.
-     - doc/notes/cpu-time.md, with the CPU time per bench before and after and the clean-clone CI
-       run.
+     - doc/notes/cpu-time.md: the CPU time per bench before and after, and a clean-clone CI run of
+       96.3 CPU-minutes (15 min 16 s on 8 cores) against 120.
    * - MD5
      - A correction at the folding nodes moves the output by 1/beta, which changes sevenfold from
        gain 8 to gain 64.
@@ -268,10 +268,11 @@ MD3 and MD5 are open.
        difference read 3100 ppm at gain 8.
      - minor
      - Both runs share one operating point (doc/notes/adc-track-time.md).
-     - `make track`, gain 8 within 100 ppm 0.56 us after the switch closes.
+     - `make track` of 2026-12-22: gain 8 within 100 ppm 0.56 us after the switch closes.
    * - MC8
-     - At gain 64 the sampled output leaves a residual of 0.08 to 0.15 % of full scale that grows
-       through the half period, so no track time holds 0.01 %.
+     - At gain 64 the sampled output leaves a residual that grows through the half period, up to
+       1515 ppm of full scale as the switch opens, so no track time holds 0.1 % or 0.01 % to the end
+       of every window.
      - minor
      - None; the cause has not been traced.
      - Open. `make track` records it, and the datasheet states it.
@@ -282,3 +283,11 @@ MD3 and MD5 are open.
      - None; the cause has not been traced. gain_change runs at 1 mV/V, which gives the
        gain-32 full-scale output.
      - Open (doc/notes/input-reset.md).
+   * - MC10
+     - The duty slopes of `make model` at tt no longer agree with the transistors: -0.262 uV per % in
+       the model against -0.044 uV per % on mismatch sample 2 (OTA offset -417 uV), and the
+       transistors show about 0.045 uV per % at every OTA offset. Holding the off reset switches'
+       gates at -0.5 V moved that sample's offset by up to 0.7 uV and its slope to +0.092 uV per %.
+     - minor
+     - None; the model does not carry the off switches' leakage, and the rest is not traced.
+     - Open (doc/notes/behavioural-model.md). The offset rows, judged on the transistors, are met.

@@ -284,7 +284,7 @@ def reset_records(root):
             corner = next((name for name in CORNERS if path.parent.name.startswith(name + "_") or path.parent.name == name), None)
             if corner is not None:
                 found[kind][corner] = (logged(path), path.parent.relative_to(root))
-    return found
+    return {kind: {corner: runs[corner] for corner in CORNERS if corner in runs} for kind, runs in found.items()}
 
 
 def reset_record_lines(root):
@@ -443,9 +443,9 @@ def build(root="."):
         "",
         *track_lines(root),
         "",
-        "At gain 64 each step leaves a residual of 0.08 to 0.15 % of full scale that grows through the half period and "
-        "differs between the two half periods, so no track time holds 0.01 % to the end of the window. The residual "
-        "sits on fp, fn and the outputs, while xp and xn return to within 0.2 uV, and its cause has not been traced "
+        "A band that is not reached is one that the error leaves again before the end of some window. At gain 64 the "
+        "error grows through the half period and differs between the two half periods. It sits on fp, fn and the "
+        "outputs, while xp and xn return to within 0.2 uV, and its cause has not been traced "
         "(doc/notes/adc-track-time.md). Sampling without the mid-scale reset has not been simulated.",
         "",
         *image("period", "One chop period"),
@@ -453,8 +453,9 @@ def build(root="."):
         "",
         "While rst is high the clock driver holds ph1 and ph2 low, the state of the non-overlap gap, so the input and "
         "feedback choppers are open. Every plate of Cin and Cfb is tied to vcm and the outputs are joined. The bridge "
-        "can then be switched on or off. When rst falls the switches open, and the clock restarts with a whole phase at "
-        "the next clk edge of either direction, at most 25 us later. The sequence of the reset bench (benches/reset.sp):",
+        "can then be switched on or off. The switches follow the clock driver's hold, so when rst falls they stay closed "
+        "until the next clk edge of either direction, at most 25 us later, where they open and the clock restarts with a "
+        "whole phase. The sequence of the reset bench (benches/reset.sp):",
         "",
         "| Event | Time |",
         "|---|---|",
@@ -462,7 +463,7 @@ def build(root="."):
         "| rst rises, amplifier at full scale | 15 us |",
         "| bridge supply and imbalance off, then on again | ramps from 16 us and from 18 us, 1 us each |",
         "| rst falls, at least 10 us after it rose and 5 us after the bridge is on | 30.1 us, just after a rising clk edge |",
-        "| first phase (phase 2, at the falling clk edge) | 55 us |",
+        "| switches open, first phase (phase 2, at the falling clk edge) | 55 us |",
         "| output settled within 0.1 % of full scale, averaged over a sliding period | see below |",
         "",
         *reset_lines(root),

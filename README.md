@@ -144,8 +144,10 @@ Four planted faults are caught: the network's fp and fn swapped at the top level
 clock driver's ph1b buffer fed from drive1 instead of drive1b, which shorts the output chopper's N quad
 and drops the OTA gain that the model also takes to -55.6 dB (ota_gain), the decoder's two-unit bank
 enable taken from g0 instead of g1 (gain_g16 at tt and ss_hot), and ph1 routed beside xp in the
-layout (clock_coupling, 3830 aF). 100 offset samples at ff_cold on the extracted core read at most 2.97 uV and 30
-supply samples at most 0.036 uV, none lost (doc/notes/extracted-operating-point.md). The corner
+layout (clock_coupling, 3830 aF). In `make mc BENCH=offset CORNER=ff_cold N=100` of 2026-12-22 on the
+extracted core, 100 offset samples read at most 4.28 uV at gain 32 (4.69 uV at gain 8 and 4.21 uV at
+gain 64 in the same runs), none lost. An earlier record of 30 supply samples at ff_cold, before the
+modes, read at most 0.036 uV (doc/notes/extracted-operating-point.md). The corner
 crossings outside the locked corners are in doc/notes/crossings.md, and the model against the
 transistors in doc/notes/behavioural-model.md.
 
@@ -179,15 +181,21 @@ Conditions of use for the modes:
 
 - Change g1 g0 only before a reset: set them, then raise rst. Changing them while rst is high moved
   vcm by up to 5.6 mV (doc/notes/input-reset.md).
-- rst must stay high at least 10 us, the time vcm needs to come back within 1 mV after the charge
-  that flows into it when rst rises (at most 4.9 us over the four corners in the records of
-  doc/notes/input-reset.md), and must fall at least 5 us after the bridge is on.
+- rst must stay high at least 10 us, which covers the time vcm needs to come back within 1 mV after the charge
+  that flows into it when rst rises (at most 2.99 us, at ss_cold, over the four corners in
+  `make reset-records` of 2026-12-22), and must fall at least 5 us after the bridge is on. With rst
+  falling 5 us after the bridge comes on, the output settled 55.5 us after rst fell at tt and ss_cold.
+- With the bridge supply ramped 200 us after vdd, holding rst high from power-up until 20 us after
+  the ramp brings the output within 1 % 105 us after the ramp at tt and ss_cold, against 2205 us
+  (tt) and 2155 us (ss_cold) without the reset (`make recovery`, extracted core).
 - The reset was simulated with the bridge common mode at half of vdd only, that is a bridge on the
   amplifier's own supply. A bridge whose common mode differs when rst falls has not been simulated,
   so no wider range is stated.
 - An ADC that resets its 2 pF sampling capacitors to mid-scale and tracks from 12.5 us after each clk
-  edge needs the track times of `make track` in the datasheet's conditions of use (gains 8 and 64 at
-  tt). At gain 64 no track time holds 0.01 % (doc/notes/adc-track-time.md).
+  edge, through about 340 Ohm, is within 0.1 % after 0.45 us and within 0.01 % after 0.56 us at gain 8
+  (`make track` at tt, 2026-12-22). At gain 64 neither band holds to the end of every window: the
+  error as the switch opens is up to 1515 ppm of full scale, and its cause has not been traced
+  (doc/notes/adc-track-time.md).
 
 ## Use
 

@@ -56,3 +56,10 @@ extra 0.09 fC on the 125 fF feedback unit accounts for it, which is the charge t
 across Cfb leaks in about 1 us at the droop rate (0.85 mV/us at the output). Leakage that falls while
 the output recovers from the kick would leave such a charge, but that was not shown. No fix has been
 tried.
+
+## After the hold-driven reset switches
+
+`make track` of 2026-12-22 (build/runs/track/tt, extracted core), with the reset switches driven by the
+clock driver's hold and 40 fF on the harness clock line, read at gain 8 0.45 us to 0.1 % and 0.56 us to
+0.01 % (7 ppm as the switch opens), and at gain 64 neither band held to the end of every window, with
+1515 ppm as the switch opens and 1186 ppm for the mean of two half periods.

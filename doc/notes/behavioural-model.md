@@ -82,6 +82,30 @@ constant near 1 ms, to slopes of -0.20 and +0.13 uV per %, 1.4 and 1.2 times the
 model reaches its steady state within two periods and does not show this creep, so its duty slope is
 the short-run one. At 50 % the creep was below 0.03 uV, so the offset row is not affected.
 
+## Duty slopes after the gain settings and the reset
+
+`make model CORNER=tt` of 2026-12-22, on the tree with the gain settings, the reset and its
+hold-driven switches (extracted core, build/model/tt), no longer agrees. The mismatch samples are
+new draws, because the devices added to the clocks block and the network redraw every later
+device's mismatch:
+
+| OTA offset (sample) | Model | Transistors |
+|---|---|---|
+| -417.4 uV (2) | -0.262 uV per % | -0.044 uV per % |
+| +77.8 uV (1) | +0.049 uV per % | -0.046 uV per % |
+| 0 (nominal) | 0.000 uV per % | +0.046 uV per % |
+
+The transistors' slope is now about 0.045 uV per % in size whatever the OTA offset, while the held
+offset (vos Cfb/Cin per unit of phase-1 share) gives the model's -0.26 uV per % on sample 2. One
+hand run of sample 2 at 45 % and 55 % with the reset switches' gates held at -0.5 V instead of vss
+(a voltage source in a copy of the deck, so no device and no mismatch draw changed) read -2.718
+and -3.638 uV against -3.383 and -2.945 uV, a slope of +0.092 uV per %. The off reset switches on
+xp and xn, whose drains sit about 20 mV from vcm on islands held by 10 GOhm, therefore move the
+offset by up to 0.7 uV and its slope against duty, which the model does not carry. The cause of the
+rest of the difference has not been traced, and the model was not changed. The offset rows are
+judged on the transistors and met (3.29 uV worst over 30 samples), and the model row (gain) is not
+affected.
+
 ## Ripple fold
 
 With 20 mV on vdd and the bridge supply, synchronous with the clock, the model and the transistors

@@ -1,5 +1,59 @@
 # CPU time
 
+## Gain settings and input reset
+
+Each figure is the CPU time of the runs of one bench in a whole `signoff run` on this machine, read as
+the time from each run's deck to its log (every ngspice run uses one thread, and signoff kept all 8
+cores busy), and each configuration's total is the user and system time of its `signoff run`. The
+three runs, all on 2026-12-22 and on the extracted core:
+
+- before: the tree before the gain settings and the reset (build/signoff in a worktree of that commit);
+- modes: the tree with the gain settings, the reset and its hold-driven switches, before the cuts below;
+- after: the same with the ripple and supply decks' coarser steps (make signoff, build/signoff/toubra).
+
+| Bench (rows) | Runs | Before | Modes | After |
+|---|---|---|---|---|
+| gain (function_tt, function, gain) | 4 | 143 s | 248 s | 262 s |
+| gain at 8, 16, 64 (gain_g8, gain_g16, gain_g64 stopped at 405 us; function_g64 whole) | 7 | | 357 s | 430 s |
+| bandwidth | 4 + 1 at gain 64 | 31 s | 67 s | 78 s |
+| offset | 30 | 807 s | 930 s | 1014 s |
+| offset at 8 and 64 (offset_g8, offset_g64, and the two reported ripple rows with no runs of their own) | 10 | | 304 s | 299 s |
+| supply | 30 | 1464 s | 1698 s | 1249 s |
+| ripple | 30 | 1830 s | 1998 s | 1118 s |
+| noise | 4 + 4 at gain 8 | 45 s | 174 s | 156 s |
+| power | 1 | 17 s | 28 s | 30 s |
+| ota | 1 | 6 s | 11 s | 10 s |
+| loop | 4 + 4 at gain 8 | 70 s | 277 s | 286 s |
+| startup | 4 | 136 s | 261 s | 276 s |
+| model (4 corners, and tt at 8 and 64) | 16 + 8 | 289 s | 819 s | 926 s |
+| reset (reset_settle, offset_reset, gain_change) | 8 | | 264 s | 257 s |
+| faults (function_tt, ota_gain, gain_g16 at two corners) | 4 | 46 s | 185 s | 182 s |
+| signoff/toubra.toml, whole | | 82.5 min, 11 min 33 s wall | 129.0 min, 18 min 10 s wall | 111.6 min, 16 min 22 s wall |
+| signoff/core.toml, whole | | 0.55 min | 0.78 min | 0.75 min |
+
+Every bench of the amplifier costs more per run than before, by 1.1 to 2 times, because the clock
+driver's hold (62 devices), the banks and reset switches of the network (31) and the decoder (16)
+are simulated in every run: a 155 us gain run at tt took 20.6 s of CPU as it is, 15.7 s with the
+clock driver before the hold and 17.6 s with the network before the banks and switches (one run
+each, the machine otherwise idle). The ripple bench and the supply bench, whose figures lie more
+than a hundredfold under their limits (0.047 uV against 20 uV, 0.070 uV against 10 uV), now take a
+coarser maximum step: 24 points per ripple period (99 ns at 420 kHz) instead of 20 ns, and 200 ns
+instead of 50 ns in the supply bench, whose supplies are DC. Over the 30 samples of each bench the
+figures moved by at most 0.012 uV (ripple) and 0.021 uV (offset_supply), against the 0.05 uV
+allowed; every other figure of the two runs is the same to the last digit. The model bench then
+also stopped its transistor gain run after period 7, the last period that it reads, which the
+clean-clone run below has and the after run has not; every figure of the two is the same to the
+last digit.
+
+A clean-clone `.ci/run` of that tree (empty HOME, CI=true, 8 cores, the machine otherwise idle)
+took 15 min 16 s of wall time and 96.3 min of CPU time (user 5734 s, system 44 s): the 302 tests
+(76 s), `make layout pex`, signoff/core.toml and signoff/toubra.toml, both SIGNOFF PASS. Its runs of
+the amplifier's configuration summed to 92.6 min by the measure of the table (ripple 1001 s, supply
+1086 s, offset 843 s, model 680 s with the settings). That is under the 120 CPU-minutes set for CI,
+and on a 2-core machine twice as slow it is about 96 minutes of wall time.
+
+## Before the gain settings
+
 The figures come from the last `make signoff` on this machine (8 cores, all of them busy), with the
 core simulated from its merged extraction, read as the time from each run's deck to its log. Every
 ngspice run uses one thread, so a run's wall time is close to its CPU time.

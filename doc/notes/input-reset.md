@@ -103,40 +103,47 @@ load describes.
 ## Minimum high time
 
 vcm is the tap of the bias divider (320 kOhm from the tap, 3.9 pF). The record run keeps the bridge on
-until 40 us, so the recovery from the charge of rst rising is seen alone:
+until 40 us, so the recovery from the charge of rst rising is seen alone. The first records were made
+with the switches driven by rst and released on a rising clk edge only; the second are from
+`make reset-records` of 2026-12-22 with the switches driven by hold (build/runs/reset_records/vcm,
+extracted core):
 
-| Corner | vcm_peak_mv | vcm_recovery_us |
-|---|---|---|
-| tt | 3.69 | 2.90 |
-| ss_hot | 3.95 | 3.99 |
-| ss_cold | 4.13 | 4.94 |
-| ff_cold | 4.83 | 2.09 |
+| Corner | vcm_peak_mv, first | vcm_recovery_us, first | vcm_peak_mv, hold | vcm_recovery_us, hold |
+|---|---|---|---|---|
+| tt | 3.69 | 2.90 | 1.28 | 0.68 |
+| ss_hot | 3.95 | 3.99 | 1.97 | 2.58 |
+| ss_cold | 4.13 | 4.94 | 2.13 | 2.99 |
+| ff_cold | 4.83 | 2.09 | 1.51 | 0.03 |
 
-Switching the bridge on while rst is high moves vcm by about 1.3 mV through the open input chopper,
-which recovers within about 2 us. We set the minimum high time of rst to 10 us, which also has rst
-fall at least 5 us after the bridge has come on. The reset deck uses exactly that.
+Switching the bridge on while rst is high moved vcm by about 1.3 mV through the open input chopper
+in the first records, which recovered within about 2 us. We set the minimum high time of rst to
+10 us, which also has rst fall at least 5 us after the bridge has come on, and kept it with the
+smaller steps of the hold-driven switches. The reset deck uses exactly that.
 
 ## Results
 
-Each run used `signoff sim` on the core's merged extraction with the other blocks as schematics. The
-CPU time is that of one ngspice thread.
+Each run used `signoff sim` on the core's merged extraction with the other blocks as schematics.
+The rows come from the whole sign-off run of signoff/toubra.toml on 2026-12-22 (build/signoff/toubra)
+and the records from `make reset-records` of the same day (build/runs/reset_records), both with the
+switches driven by hold and the release on either clk edge.
 
-| Figure | tt | ss_cold | CPU per run | Run folder |
-|---|---|---|---|---|
-| reset_settle (settle_us), rising-edge release | 55.5 us | 55.5 us | 33 s | build/runs/reset_settle |
-| gain_change (settle_us, 32 to 64, 1 mV/V), rising-edge release | 56.5 us | | 27 s | build/runs/reset_tt |
-| offset_reset, 5 samples | 8.1 to 23.3 uV | | 22 s | build/runs/reset_settle |
-| offset_reset, nominal | 0.048 uV | | 22 s | build/runs/offset_nominal |
-| rst falling 5 us after the bridge comes on (settle_us) | 55.5 us | 55.5 us | 28 s | build/runs/reset_bridge_5us |
-| late bridge supply with the reset (recovery_us) | 105 us | | 94 s | build/runs/recovery_reset/tt |
+| Figure | tt | ss_cold | Run folder |
+|---|---|---|---|
+| reset_settle (settle_us) | 75.5 us | 75.5 us | build/signoff/toubra/spec/reset/tt, ss_cold |
+| gain_change (settle_us, 32 to 64, 1 mV/V) | 76.5 us | | build/signoff/toubra/spec/reset/tt_gain_64_gain_before_32_imbalance_1 |
+| offset_reset, 5 samples | 0.23 to 7.66 uV | | build/signoff/toubra/spec/reset/tt_imbalance_0_tstop_160u_sample_N |
+| rst falling 5 us after the bridge comes on (settle_us) | 55.5 us | 55.5 us | build/runs/reset_records/bridge_5us |
+| late bridge supply with the reset (recovery_us) | 105 us | 105 us | build/runs/reset_records/recovery |
 
-The late bridge recovers in 105 us with the reset held from power-up until 220 us, against 2255 us
-without it. The ss_cold samples of offset_reset (5.9 to 21.4 uV) were run once and are not a row.
+reset_settle lets rst fall 0.1 us after a rising clk edge, the latest release, so its settling
+includes 24.9 us of waiting for the next edge; the bridge_5us record lets rst fall 5 us before a
+rising edge. The late bridge recovers in 105 us with the reset held from power-up until 220 us,
+against 2205 us at tt and 2155 us at ss_cold without it (`make recovery` of the same day).
 
-The offset after a reset is up to ten times the offset row's (2.2 uV at tt). The islands are
-released at vcm, 20 mV below the level that the pseudo-resistors hold them at, and the mismatch of
-the pseudo-resistors and the input pair turns that step into a differential error for the first
-periods. We have not traced it further, and it stays below half the limit.
+The offset after a reset is up to twice the offset row's (3.16 uV worst at tt over 10 samples). The
+islands are released at vcm, 20 mV below the level that the pseudo-resistors hold them at, and the
+mismatch of the pseudo-resistors and the input pair turns that step into a differential error for
+the first periods. We have not traced it further, and it stays below a sixth of the limit.
 
 ## Gain change
 
@@ -147,8 +154,9 @@ so the charge lands on the islands and the reset clears it. The datasheet sequen
 g1 g0, then reset. At gain 64 and 2 mV/V the output (422 mV) left the common mode 70 mV low and did
 not settle within the run, so the row uses 1 mV/V, the full scale at gain 64.
 
-The offset_reset samples and the records above were run with the rising-edge release and have not
-been run again with the second flop.
+The first offset_reset samples (8.1 to 23.3 uV at tt, 5.9 to 21.4 uV at ss_cold) and the first
+records were run with the rising-edge release and the switches driven by rst; the results above
+replace them.
 
 ## Common mode at gain 64 and full scale
 
