@@ -49,8 +49,16 @@ A clean-clone `.ci/run` of that tree (empty HOME, CI=true, 8 cores, the machine 
 took 15 min 16 s of wall time and 96.3 min of CPU time (user 5734 s, system 44 s): the 302 tests
 (76 s), `make layout pex`, signoff/core.toml and signoff/toubra.toml, both SIGNOFF PASS. Its runs of
 the amplifier's configuration summed to 92.6 min by the measure of the table (ripple 1001 s, supply
-1086 s, offset 843 s, model 680 s with the settings). That is under the 120 CPU-minutes set for CI,
-and on a 2-core machine twice as slow it is about 96 minutes of wall time.
+1086 s, offset 843 s, model 680 s with the settings). A second clean-clone `.ci/run`, of the next
+commit, whose decks, netlists and figures are the same (only the datasheet generator, its tests and
+the documents changed; every one of the 259 sign-off figures equal to the last digit), took 18 min
+42 s of wall time and 121.0 min of CPU time (user 7206 s, system 53 s), 307 tests, both SIGNOFF PASS.
+Its runs summed to 116.7 min: every bench took about 1.25 times as long per run (startup 88 s
+against 58 s), with nothing else running on the machine. The same work therefore measured 96 and
+121 CPU-minutes on this machine, so the 120-minute budget holds only at the faster of the two and
+has no margin. The largest single cost that the modes added is the clock driver's hold, whose 62
+devices are simulated in every transient (about a quarter of a gain run); a hold of fewer devices is
+where the ripple-reduction loop's rows would have to be paid for.
 
 ## Before the gain settings
 
