@@ -87,22 +87,22 @@ def test_vcm_worst_takes_the_largest_step_and_recovery(tmp_path, order):
     figures = {"tt": (1.28, 0.68), "ss_cold": (2.13, 2.99)}
     for corner in order:
         write_vcm_record(tmp_path, corner, *figures[corner])
-    assert datasheet.vcm_worst(tmp_path) == (2.13, 2.99)
+    assert datasheet.vcm_worst(datasheet.reset_records(tmp_path)) == (2.13, 2.99)
     assert list(datasheet.reset_records(tmp_path)["vcm"]) == ["tt", "ss_cold"]
 
 
 def test_vcm_worst_takes_each_figure_from_its_own_worst_corner(tmp_path):
     write_vcm_record(tmp_path, "tt", 3.0, 0.5)
     write_vcm_record(tmp_path, "ff_cold", 1.0, 4.0)
-    assert datasheet.vcm_worst(tmp_path) == (3.0, 4.0)
+    assert datasheet.vcm_worst(datasheet.reset_records(tmp_path)) == (3.0, 4.0)
 
 
 def test_vcm_records_missing_give_none_and_say_so(tmp_path):
-    assert datasheet.vcm_worst(tmp_path) is None
-    assert "have not been run" in datasheet.reset_record_lines(tmp_path)[0]
+    assert datasheet.vcm_worst(datasheet.reset_records(tmp_path)) is None
+    assert "have not been run" in datasheet.reset_record_lines(datasheet.reset_records(tmp_path))[0]
 
 
 def test_vcm_record_garbled_fails(tmp_path):
     write_vcm_record(tmp_path, "tt", "1.2x", 0.68)
     with pytest.raises(BenchDataError):
-        datasheet.vcm_worst(tmp_path)
+        datasheet.vcm_worst(datasheet.reset_records(tmp_path))

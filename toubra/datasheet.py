@@ -287,8 +287,8 @@ def reset_records(root):
     return {kind: {corner: runs[corner] for corner in CORNERS if corner in runs} for kind, runs in found.items()}
 
 
-def reset_record_lines(root):
-    records = reset_records(root)
+def reset_record_lines(records):
+    """Datasheet lines from reset_records' result."""
     lines = []
     if records["vcm"]:
         lines += ["| Corner | vcm step when rst rises | vcm back within 1 mV after | Run |", "|---|---|---|---|"]
@@ -310,8 +310,9 @@ def reset_record_lines(root):
     return lines
 
 
-def vcm_worst(root):
-    records = reset_records(root)["vcm"]
+def vcm_worst(records):
+    """Largest vcm step and slowest recovery over the corners of reset_records' result, or None."""
+    records = records["vcm"]
     if not records:
         return None
     return (max(values["vcm_peak_mv"] for values, _ in records.values()),
@@ -325,7 +326,8 @@ def build(root="."):
     spec = root / "build" / "signoff" / "toubra" / "spec"
 
     settle, droop = edge_settling(*chop_period(spec), 1)
-    vcm = vcm_worst(root)
+    resets = reset_records(root)
+    vcm = vcm_worst(resets)
     ripple = {corner: logged(spec / "gain" / corner / "post.log").get("ripple_mv") for corner in CORNERS}
 
     model_records = root / "build" / "model" / "tt" / "records.json"
@@ -470,13 +472,13 @@ def build(root="."):
         "",
         "The minimum high time of rst is 10 us. It is set by vcm, the tap of a 320 kOhm divider with 3.9 pF, which "
         + (f"rst rising moves by up to {vcm[0]:.2f} mV and which is back within 1 mV after at most {vcm[1]:.2f} us over "
-           f"the {len(reset_records(root)['vcm'])} corners below " if vcm else "rst rising moves (the records below have not been run) ")
+           f"the {len(resets['vcm'])} corners below " if vcm else "rst rising moves (the records below have not been run) ")
         + "(make reset-records, doc/notes/input-reset.md). Raise rst before the bridge is switched off, change g1 g0 "
         "before rst rises, and let rst fall at least 5 us after the bridge is on. The reset was simulated with the "
         "bridge common mode at half of vdd only. A bridge on another supply, whose common mode steps xp and xn when "
         "rst falls, has not been simulated, so no wider range is stated.",
         "",
-        *reset_record_lines(root),
+        *reset_record_lines(resets),
         "## Behavioural model",
         "",
         "A real-number SystemVerilog model (model/toubra.sv, run in Verilator) carries the OTA's gain and pole, the "

@@ -82,6 +82,8 @@ passives as the corners set them. signoff labels these rows "on the schematic" b
 five blocks are schematics; each run's cells.spice holds the core's merged extraction. Mismatch rows
 ran 10 fixed-seed samples at tt, ss_hot and ff_cold (5 at tt for the mode rows), none lost. Noise is
 an estimate from .noise with the choppers static. Every locked row runs at gain 32 with rst low.
+Two clean-clone `.ci/run` runs of the same decks on the same day printed the same 259 figures to the
+last digit (doc/notes/cpu-time.md).
 
 | Row | Limit | Worst figure | Where | View | Run folder (under build/signoff/toubra/spec) | Status |
 |---|---|---|---|---|---|---|
@@ -103,26 +105,27 @@ an estimate from .noise with the choppers static. Every locked row runs at gain 
 | ripple_stretch (stretch) | at most 5 uV | 0.047 uV | ff_cold sample 6 | extracted | ripple/ff_cold_sample_6 | met |
 | output_ripple (reported) | none | 0.035 to 0.20 mV | tt worst | extracted | gain/tt | reported |
 
-The project's own rows for the modes, from the same run (setting in the run folder's name):
+The project's own rows for the modes, from the same run, on the extracted core with the other blocks as
+schematics like the rows above (setting in the run folder's name):
 
-| Row | Limit | Worst figure | Where | Run folder (under build/signoff/toubra/spec) | Status |
-|---|---|---|---|---|---|
-| gain_g8 | 17.76 to 18.36 dB | 18.04 dB | tt, ss_hot | gain/tt_gain_8_tstop_0.000405 | met |
-| gain_g16 | 23.78 to 24.38 dB | 24.05 dB | tt, ss_hot | gain/tt_gain_16_tstop_0.000405 | met |
-| gain_g64 | 35.82 to 36.42 dB | 36.07 to 36.08 dB | tt, ss_hot | gain/ss_hot_gain_64_tstop_0.000405 | met |
-| function_g64 (-2 to +2 mV/V, 422 mV of output) | 35.82 to 36.42 dB | 36.07 dB | ss_cold | gain/ss_cold_gain_64 | met |
-| bandwidth_g64 | at least 120 kHz | 243 kHz | ss_hot | bandwidth/ss_hot_gain_64 | met |
-| stability_dm_g8 | at least 60 deg | 82.3 deg | ff_cold | loop/ff_cold_gain_8 | met |
-| noise_g8 | at most 35 nV/rtHz | 23.0 nV/rtHz | ss_hot | noise/ss_hot_gain_8 | met |
-| offset_g8 | at most 50 uV | 3.50 uV | tt sample 2 of 5 | offset/tt_gain_8_sample_2 | met |
-| offset_g64 | at most 50 uV | 3.14 uV | tt sample 2 of 5 | offset/tt_gain_64_sample_2 | met |
-| model_g8 | -0.2 to 0.2 dB | +0.023 dB | tt | model/tt_gain_8 | met |
-| model_g64 | -0.2 to 0.2 dB | +0.038 dB | tt | model/tt_gain_64 | met |
-| reset_settle | at most 100 us | 75.5 us | tt, ss_cold | reset/tt | met |
-| offset_reset | at most 50 uV | 7.66 uV | tt sample 5 of 5 | reset/tt_imbalance_0_tstop_160u_sample_5 | met |
-| gain_change (32 to 64 with a reset, 1 mV/V) | at most 100 us | 76.5 us | tt | reset/tt_gain_64_gain_before_32_imbalance_1 | met |
-| output_ripple_mismatch (reported) | none | 5.44 mV peak to peak | ss_hot sample 10 | offset/ss_hot_sample_10 | reported |
-| half_period_difference (reported) | none | 4.28 mV | ss_hot sample 10 | offset/ss_hot_sample_10 | reported |
+| Row | Limit | Worst figure | Where | View | Run folder (under build/signoff/toubra/spec) | Status |
+|---|---|---|---|---|---|---|
+| gain_g8 | 17.76 to 18.36 dB | 18.04 dB | tt, ss_hot | extracted | gain/tt_gain_8_tstop_0.000405 | met |
+| gain_g16 | 23.78 to 24.38 dB | 24.05 dB | tt, ss_hot | extracted | gain/tt_gain_16_tstop_0.000405 | met |
+| gain_g64 | 35.82 to 36.42 dB | 36.07 to 36.08 dB | tt, ss_hot | extracted | gain/ss_hot_gain_64_tstop_0.000405 | met |
+| function_g64 (-2 to +2 mV/V, 422 mV of output) | 35.82 to 36.42 dB | 36.07 dB | ss_cold | extracted | gain/ss_cold_gain_64 | met |
+| bandwidth_g64 | at least 120 kHz | 243 kHz | ss_hot | extracted | bandwidth/ss_hot_gain_64 | met |
+| stability_dm_g8 | at least 60 deg | 82.3 deg | ff_cold | extracted | loop/ff_cold_gain_8 | met |
+| noise_g8 | at most 35 nV/rtHz | 23.0 nV/rtHz | ss_hot | extracted | noise/ss_hot_gain_8 | met |
+| offset_g8 | at most 50 uV | 3.50 uV | tt sample 2 of 5 | extracted | offset/tt_gain_8_sample_2 | met |
+| offset_g64 | at most 50 uV | 3.14 uV | tt sample 2 of 5 | extracted | offset/tt_gain_64_sample_2 | met |
+| model_g8 | -0.2 to 0.2 dB | +0.023 dB | tt | model against extracted | model/tt_gain_8 | met |
+| model_g64 | -0.2 to 0.2 dB | +0.038 dB | tt | model against extracted | model/tt_gain_64 | met |
+| reset_settle | at most 100 us | 75.5 us | tt, ss_cold | extracted | reset/tt | met |
+| offset_reset | at most 50 uV | 7.66 uV | tt sample 5 of 5 | extracted | reset/tt_imbalance_0_tstop_160u_sample_5 | met |
+| gain_change (32 to 64 with a reset, 1 mV/V) | at most 100 us | 76.5 us | tt | extracted | reset/tt_gain_64_gain_before_32_imbalance_1 | met |
+| output_ripple_mismatch (reported) | none | 5.44 mV peak to peak | ss_hot sample 10 | extracted | offset/ss_hot_sample_10 | reported |
+| half_period_difference (reported) | none | 4.28 mV | ss_hot sample 10 | extracted | offset/ss_hot_sample_10 | reported |
 
 The last two rows read the offset runs of the locked offset row (30 samples), with no simulation of
 their own. The OTA's offset leaves the output chopper as a square wave, which the nominal
