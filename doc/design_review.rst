@@ -212,8 +212,9 @@ MD3 and MD5 are open.
      - The mode rows run at the fewest corners that judge them, the gain rows stop their deck after
        the last period they read, the ripple bench is not repeated per mode, and the ripple and
        supply decks were made cheaper where their figures have a hundredfold margin.
-     - doc/notes/cpu-time.md: the CPU time per bench before and after, and two clean-clone CI runs
-       of the same work at 96.3 and 121.0 CPU-minutes against 120, so the budget has no margin.
+     - doc/notes/cpu-time.md: the CPU time per bench before and after, and three clean-clone CI
+       runs of the same work at 96.3, 112.9 and 121.0 CPU-minutes against 120, so the budget has no
+       margin.
    * - MD5
      - A correction at the folding nodes moves the output by 1/beta, which changes sevenfold from
        gain 8 to gain 64.

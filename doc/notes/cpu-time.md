@@ -54,9 +54,14 @@ commit, whose decks, netlists and figures are the same (only the datasheet gener
 the documents changed; every one of the 259 sign-off figures equal to the last digit), took 18 min
 42 s of wall time and 121.0 min of CPU time (user 7206 s, system 53 s), 307 tests, both SIGNOFF PASS.
 Its runs summed to 116.7 min: every bench took about 1.25 times as long per run (startup 88 s
-against 58 s), with nothing else running on the machine. The same work therefore measured 96 and
-121 CPU-minutes on this machine, so the 120-minute budget holds only at the faster of the two and
-has no margin. The largest single cost that the modes added is the clock driver's hold, whose 62
+against 58 s), with nothing else running on the machine. A third clean-clone `.ci/run`, of the commit
+after that (the datasheet generator reads the reset records once, and the README's mode rows name
+their view), cloned into a temporary folder with nothing beside it and run as `HOME=$(mktemp -d)
+bash .ci/run` under /usr/bin/time, took 17 min 42 s of wall time and 112.9 min of CPU time (user
+6721 s, system 52 s), 307 tests, both configurations SIGNOFF PASS, with the same 259 figures. With
+no locked file beside the clone, signoff marked its lock check not applicable. The same work
+therefore measured 96, 113 and 121 CPU-minutes on this machine, so the 120-minute budget holds in
+two of three runs and has no margin. The largest single cost that the modes added is the clock driver's hold, whose 62
 devices are simulated in every transient (about a quarter of a gain run); a hold of fewer devices is
 where the ripple-reduction loop's rows would have to be paid for.
 
