@@ -126,10 +126,11 @@ xpseudo_fn_inner middle_n gate_middle_n fn level_fn sg13_hv_pmos w=0.3u l=10u ng
 xpseudo_fn_outer fn gate_fn middle_n level_middle_n sg13_hv_pmos w=0.3u l=10u ng=1 $ as xpseudo_fp_outer
 
 * FEEDBACK LOW-PASS
-* middle_p and middle_n carry a capacitor each, so the fp section filters the chopped output and the xp
-* section carries only fp's average. The output then no longer droops through each half period.
-xcmid_p middle_p vss cap_cmim w=18.21u l=18.21u $ 500 fF, 1.7 ms with a 3.5 GOhm section at ss_hot
-xcmid_n middle_n vss cap_cmim w=18.21u l=18.21u $ as xcmid_p
+* One capacitor joins middle_p and middle_n, so the fp sections filter the chopped output and the xp sections
+* carry only its average, and the output no longer droops through each half period. Between the two sides it
+* filters only the difference, which is all that the chopped output carries, and the midpoints' common mode
+* follows fp and fn at once from power-up.
+xcmid middle_p middle_n cap_cmim w=18.21u l=18.21u $ 500 fF, 1 pF to ground for each side's difference, 3.5 ms at ss_hot
 
 * ESTIMATED PARASITICS
 Cwire_xp xp vss 20f $ shielded routing to the OTA gate
