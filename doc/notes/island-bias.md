@@ -1,0 +1,92 @@
+# Island bias
+
+Each island (xp, xn) is held by two equal pseudo-resistor sections in series, from xp to middle_p and from
+middle_p to fp, about 10 GOhm in all at tt. A 500 fF capacitor joins middle_p and middle_n. For the
+difference of the two sides it is 1 pF to ground at each midpoint, so the fp section and the capacitor
+low-pass the chopped output at about 30 Hz (3.5 ms at ss_hot), and the xp section carries only fp's
+average. The pseudo-resistors are still the only differential DC path of the islands, with the same
+resistance as before, so the static benches, the DC loop around the OTA and the .op are unchanged. The
+common mode of the midpoints has no capacitor of its own and follows fp and fn at once, which keeps the
+start-up from a supply ramp as it was.
+
+## Droop
+
+The first design put the whole pair across Cfb. fp swings by the output at every chop edge, so the pair
+carried the full chopped output and the output drooped through each half period by T/2 over R Cfb,
+more with the sinh conduction at large swings. With the low-pass the xp section sees only the triangle
+left at the midpoint, whose charge over a half period is close to zero.
+
+| Figure, -2 mV/V, tt, extracted core | Before | After |
+|---|---|---|
+| output change, 2 us to the end of a half period, gain 32 | -1.12 to -1.15 % | 0.000 to 0.011 % |
+| the same, gain 64 | -3.96 to -4.24 % | 0.35 to 0.49 % |
+| output change, 5 us to the end of a half period, gain 64 | | 0.06 % |
+| gain_db, gain 32 | 30.0664 dB | 30.0692 dB |
+
+At gain 64 the figure from 2 us is not droop. At each edge the feedback chopper moves fp by the output, and
+the charge for Cfb and fp's own 100 fF or so comes from the 2 pF outputs, which step by about 85 mV. The
+loop then settles with a time constant of 0.55 us at gain 64 (0.25 us at gain 32), which leaves 2.3 mV at
+2 us. Read from 5 us the change is 0.27 mV, 0.06 %. The step scales with Cfb plus the parasitics of fp over
+the output load, and the settling with the closed-loop bandwidth, so neither the pseudo-resistors nor the
+low-pass move it. The gain-64 droop row stays open on that figure (signoff/pending).
+
+## Where the output square wave of the offset runs comes from
+
+The offset runs start from the .op with the choppers static. For an OTA offset and for any DC current into
+the islands, the static state is also the chopped equilibrium, in which the output alternates by the OTA's
+offset times one plus that current times the pseudo-resistance. The runs showed neither. We ran three
+mismatch samples at tt for 3 ms of chopping from the .op, bridge balanced, on the first design and on the
+design with the low-pass (build/scratch decks, not kept):
+
+| Sample | OTA offset (static .op) | Half-period difference, first period | After 3 ms | Heading for |
+|---|---|---|---|---|
+| 1 | 0.08 mV | +0.108 mV | +0.004 mV | about 0.16 mV, twice the offset |
+| 2 | -0.42 mV | +0.146 mV | -0.482 mV | -0.83 mV |
+| 3 | 1.31 mV | -1.981 mV | -2.545 mV | -2.62 mV |
+
+The square wave moves over milliseconds towards twice the OTA's offset, the output half-period difference of
+an offset that leaves the output chopper with gain one. The .op therefore does not leave the islands in
+their DC solution. The same samples held static for 20 ms after the .op moved xp - fp by up to 0.28 mV,
+and an .op at reltol = 1e-5 moved xn - fn by up to 0.18 mV against the one at 1e-4 (reltol = 1e-6 did not
+converge). ngspice stops the .op once the node updates fall under reltol |V| + vntol, 165 uV at 1.65 V, and
+at a 10 GOhm node that is tens of femtoamperes through the pseudo-resistor that no device supplies. That
+error is held by the islands as charge and relaxes over R Cfb, so the output fundamental that the offset
+runs read (output_ripple_mismatch, output_ripple_bound) is mostly the .op's error and changes from sample
+to sample with anything that changes the .op's path, including the low-pass capacitor: over the ten
+samples at tt it went from 0.16 to 4.98 mV to 0.15 to 5.86 mV, five samples up and five down. It grows
+with the pseudo-resistance because the same voltage error needs a current ten times smaller. After a reset
+the islands start with no difference, which is a real state, and the square wave then starts at the OTA's
+offset over beta (ripple_after_reset) and relaxes towards the same equilibrium.
+
+No physical DC current into the islands was needed to explain these runs, and none was found: the hv
+models carry no gate current, and a charge pumped by the pseudo-resistors at the chop edges would move the
+equilibrium, not make the square wave relax towards twice the OTA's offset. The runs do not rule out a
+current of a few femtoamperes.
+
+## Reset and the bridge's common mode
+
+While hold is high both Cin plates on the bridge side are tied to inp instead of vcm. The islands are then
+released at the bridge's own common mode, within half the imbalance, and take no common-mode step when the
+input chopper reconnects. With the bridge on its own 2.5 V supply (1.25 V common mode against 1.65 V), the
+islands' common mode sat 0.35 V low after a reset on the first design and its sinh conduction left a
+sawtooth; now it stays at vcm and the output settles in 75.5 us at tt, as with the bridge at vdd/2.
+
+Tying the plates to inp means that the bridge's own steps during a reset (switched off and on again) pull
+on vcm through 16 pF of Cin. The vcm divider is therefore four 60 kOhm segments instead of 320 kOhm (14 uA,
+36 uW more), which brings vcm back within 1 mV 11 us after the bridge is on. The midpoints are reset to vcm
+with the islands. Without that, each midpoint kept the output common mode of the last measurement, the xp
+sections carried the difference to vcm after the release, and offset_reset rose to 15.2 uV at tt; with it
+the five samples read 1.4 to 2.9 uV (0.23 to 7.66 uV on the first design).
+
+| Figure, tt | First design | Now |
+|---|---|---|
+| reset_settle, bridge at vdd/2 | 75.5 us | 75.5 us |
+| reset_settle, bridge on 2.5 V | not settled, 1.12 mV over the last three periods | 75.5 us |
+| offset_reset, five samples | 0.23 to 7.66 uV | 1.36 to 2.94 uV |
+| startup | 105 us | 105 us |
+| power | 351 uW | 387 uW |
+
+A first try with one capacitor from each midpoint to vss settled the droop as well, but the midpoints then
+started from 0 V on a supply ramp and took milliseconds to charge through the fp sections, so the startup
+run had not settled after 600 us. The capacitor between the two midpoints filters only their difference,
+and that fixed it.
