@@ -100,10 +100,11 @@ RECOVERY_OUT = build/runs/recovery/$(CORNER)$(if $(filter schematic,$(VIEW)),_sc
 recovery: deps check-corner check-view $(if $(filter extracted,$(VIEW)),pex,)
 	signoff sim $(RECORDS) recovery --corner $(CORNER) $(VIEW_FLAG) --out $(RECOVERY_OUT)
 
-# Track time of a sampling ADC whose capacitors are reset to mid-scale, at gains 8 and 64
+# Track time of a sampling ADC whose capacitors are reset to mid-scale, at gains 8 and 64, the
+# settings of the track_g8 and track_g64 rows
 TRACK_OUT = build/runs/track/$(CORNER)
 track: deps check-corner pex
-	signoff sim $(RECORDS) track --corner $(CORNER) --at gain=8,64 -j $(JOBS) --out $(TRACK_OUT)
+	signoff sim $(CONFIG) track --corner $(CORNER) --at gain=8,64 -j $(JOBS) --out $(TRACK_OUT)
 
 # Long records on the behavioural model, with the transistor ripple and duty points beside them.
 # Each --out folder is emptied by signoff first.

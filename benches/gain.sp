@@ -29,11 +29,13 @@ XDUT vdd_dut 0 inp inn outp outn clk iref g1 g0 rst toubra
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(imb) v(vbr)
+save v(outp) v(outn) v(imb) v(vbr) v(clk)
 tran 10n $&tstop 0 50n
 let vout = v(outp)-v(outn)
 let emf = (v(imb)-v(vbr))/2
-wrdata gain.dat vout emf
+let common = (v(outp)+v(outn))/2
+let clock = v(clk)
+wrdata gain.dat vout emf common clock
 echo "period $&tchop" > gain.schedule
 echo "start $&tstart" >> gain.schedule
 echo "stop $&tstop" >> gain.schedule

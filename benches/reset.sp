@@ -9,16 +9,18 @@ TOUBRA input reset with the bridge switched off and on
 * imbalance ramp to 0 V from toff and back from ton, and rst falls at tfall. g1 g0 change from
 * gain_before to gain 2 us before trise, so the reset clears what the bank switches leave on xp.
 * rst falls 0.1 us after a rising clk edge, the latest release of the clock: it restarts with phase 2
-* at the falling edge at 55 us.
+* at the falling edge at 55 us. The bridge runs from vbridge, which is vdd unless a row sets another
+* supply, and its imbalance is in mV/V of that supply.
 .param tchop=50u tstart=5u tstop=260u
 .param trise=15u toff=16u ton=18u tfall=30.1u tedge=1u
-.param imbalance=2 gain=32 gain_before=32
+.param imbalance=2 gain=32 gain_before=32 vbridge={vdd}
 .csparam tchop=tchop tstart=tstart tstop=tstop trise=trise toff=toff ton=ton tfall=tfall
-.csparam imbalance=imbalance gain=gain supply=vdd
+.csparam imbalance=imbalance gain=gain supply=vdd bridge_supply=vbridge
 
 VDD vdd 0 {vdd}
-VBR vbr 0 PWL(0 {vdd} {toff} {vdd} {toff+tedge} 0 {ton} 0 {ton+tedge} {vdd})
-VIMB imb vbr PWL(0 0 1u 0 2u {2m*imbalance*vdd} {toff} {2m*imbalance*vdd} {toff+tedge} 0 {ton} 0 {ton+tedge} {2m*imbalance*vdd})
+VBR vbr 0 PWL(0 {vbridge} {toff} {vbridge} {toff+tedge} 0 {ton} 0 {ton+tedge} {vbridge})
+VIMB imb vbr PWL(0 0 1u 0 2u {2m*imbalance*vbridge} {toff} {2m*imbalance*vbridge} {toff+tedge} 0 {ton} 0
++ {ton+tedge} {2m*imbalance*vbridge})
 .include benches/clock.inc
 IREF vdd_dut iref 5u
 
@@ -58,5 +60,6 @@ echo "fall $&tfall" >> reset.schedule
 echo "imbalance $&imbalance" >> reset.schedule
 echo "gain $&gain" >> reset.schedule
 echo "supply $&supply" >> reset.schedule
+echo "bridge_supply $&bridge_supply" >> reset.schedule
 .endc
 .end

@@ -56,12 +56,67 @@ def test_gain_terms(tmp_path):
     write_rows(tmp_path, "toubra", {"gain": {"tt": 30.08, "ss_hot": 30.20}})
     terms = by_term(budget.gain_terms(budget.Figures(tmp_path)))
     loop = -100 * (8016 + 250 + 600) / (250 * 1e5)
-    assert terms["finite loop gain, -(Cin+Cfb+Cp)/(Cfb A0)"][0] == f"{loop:+.4f} % at tt"
+    assert terms["finite loop gain, -(Cin+Cfb+Cp)/(Cfb A0), gain 32"][0] == f"{loop:+.4f} % at tt"
     assert terms["capacitor ratio Cin/Cfb against 32"][0] == "+0.2000 % at tt"
     spike = 100 * (10 ** (-0.02 / 20) - 1)
-    assert terms["chopper-edge spike, chopped against static gain"][0] == f"{spike:+.3f} % at tt"
+    assert terms["chopper-edge spike, chopped against static gain, gain 32"][0] == f"{spike:+.3f} % at tt"
     # ss_hot is farther from 30.10 dB than tt
-    assert terms["gain against 30.10 dB (row, +-0.3 dB)"][0].endswith("at ss_hot")
+    assert terms["gain against 30.10 dB (row, +-0.3 dB), gain 32"][0].endswith("at ss_hot")
+
+
+def test_each_setting_against_its_own_ratio(tmp_path):
+    """The gain-64 run's 8000/124 is 0.806 % over 64, and the gain-8 run's is 0.1 % under 8."""
+    write_log(tmp_path, "toubra", "model", "tt", model_log(0.0, cin=8016.0), name="command.log")
+    write_log(tmp_path, "toubra", "model", "tt_gain_64", model_log(0.0, a0_db=100.0, cfb=124.0), name="command.log")
+    write_log(tmp_path, "toubra", "model", "tt_gain_8", model_log(0.0, cin=7992.0, cfb=1000.0), name="command.log")
+    terms = by_term(budget.gain_terms(budget.Figures(tmp_path)))
+    assert terms["capacitor ratio Cin/Cfb against 32"][0] == "+0.2000 % at tt"
+    assert terms["capacitor ratio Cin/Cfb against 64"][0] == f"{100 * (8000 / 124 / 64 - 1):+.4f} % at tt_gain_64"
+    assert terms["capacitor ratio Cin/Cfb against 8"][0] == "-0.1000 % at tt_gain_8"
+    loop = -100 * (8000 + 124 + 600) / (124 * 1e5)
+    assert terms["finite loop gain, -(Cin+Cfb+Cp)/(Cfb A0), gain 64"][0] == f"{loop:+.4f} % at tt_gain_64"
+    assert "capacitor ratio Cin/Cfb against 16" not in terms
+
+
+@pytest.mark.parametrize("order", [("ss_hot_gain_64", "tt_gain_64"), ("tt_gain_64", "ss_hot_gain_64")])
+def test_worst_ratio_within_one_setting_in_either_order(tmp_path, order):
+    for where, cfb in zip(order, (125.5, 124.0)):
+        write_log(tmp_path, "toubra", "model", where, model_log(0.0, cfb=cfb), name="command.log")
+    terms = by_term(budget.gain_terms(budget.Figures(tmp_path)))
+    assert terms["capacitor ratio Cin/Cfb against 64"][0].endswith(f"at {order[1]}")
+
+
+def test_setting_that_disagrees_with_the_run_fails(tmp_path):
+    folder = write_log(tmp_path, "toubra", "model", "tt_gain_64", model_log(0.0, cfb=125.0), name="command.log")
+    (folder / "parameters.json").write_text(json.dumps({"gain": 32}))
+    with pytest.raises(BenchDataError):
+        budget.gain_terms(budget.Figures(tmp_path))
+
+
+@pytest.mark.parametrize("where", ["tt_gain_high", "tt_gain_12"])
+def test_garbled_setting_fails(tmp_path, where):
+    write_log(tmp_path, "toubra", "model", where, model_log(0.0), name="command.log")
+    with pytest.raises(BenchDataError):
+        budget.gain_terms(budget.Figures(tmp_path))
+
+
+def test_columns_stay_apart_with_long_entries(tmp_path, capsys):
+    write_log(tmp_path, "toubra", "model", "ss_cold_gain_64", model_log(0.0, cfb=62.5, duty=49.0), name="command.log")
+    for sample, offset in (("tt_duty_0.5_sample_1", 1780.0),):
+        folder = tmp_path / "build" / "model" / "tt" / "duty_samples" / "spec" / "duty" / sample
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"ota_offset_uv = {offset}\n")
+    assert budget.main(str(tmp_path)) == 0
+    lines = capsys.readouterr().out.splitlines()
+    ratio = next(line for line in lines if "against 64" in line)
+    assert "ppm of reading  build/signoff/toubra/spec/model/ss_cold_gain_64" in ratio
+    beat = next(line for line in lines if "duty-cycle beat" in line)
+    assert "uV at ss_cold_gain_64  " in beat
+
+
+def test_columns():
+    lines = budget.columns([("a", "bb", "run"), ("ccc", "d", "x")])
+    assert lines == ["a    bb  run", "ccc  d   x"]
 
 
 def test_noise_terms_at_the_worst_corner(tmp_path):

@@ -123,6 +123,69 @@ def test_half_period_difference_beyond_run_fails():
         measure.half_period_difference(time, value, clock, start + 2 * PERIOD, PERIOD, 2, PERIOD / 4)
 
 
+# HALF PERIODS
+
+def test_half_periods_follow_the_clock_edges():
+    time, _, clock, start = clocked_wave(0.0, 0.0)
+    halves = measure.half_periods(time, clock, start + PERIOD, PERIOD, 2)
+    assert len(halves) == 4
+    assert halves[0][0] == pytest.approx(start + PERIOD, abs=PERIOD / 2000)
+    assert halves[-1][1] == pytest.approx(start + 3 * PERIOD, abs=PERIOD / 2000)
+    assert all(end == pytest.approx(edge + PERIOD / 2, abs=PERIOD / 1000) for edge, end in halves)
+
+
+def test_half_periods_with_a_short_phase_fail():
+    time, _, _, start = clocked_wave(0.0, 0.0)
+    clock = np.where(((time - start) % PERIOD) >= 0.4 * PERIOD, 3.3, 0.0)
+    with pytest.raises(BenchDataError, match="half a period"):
+        measure.half_periods(time, clock, start + PERIOD, PERIOD)
+
+
+def test_half_periods_without_a_closing_edge_fail():
+    time, _, clock, start = clocked_wave(0.0, 0.0, periods=2)
+    with pytest.raises(BenchDataError):
+        measure.half_periods(time, clock, start + PERIOD, PERIOD)
+
+
+LAG = 50e-9  # the output restarts this long after each clk edge
+
+
+def ramps(slopes, start=5e-6, periods=3, points=4000):
+    """Clock as in clocked_wave, and an output that ramps at slopes[k] V/s through half k of each period."""
+    time = np.linspace(0.0, start + periods * PERIOD, periods * points + 1)
+    clock = np.where((((time - start) % PERIOD) >= PERIOD / 2) & (time >= start), 3.3, 0.0)
+    since = (time - start - LAG) % (PERIOD / 2)
+    half = (((time - start - LAG) % PERIOD) >= PERIOD / 2).astype(int)
+    value = np.array(slopes)[half] * since
+    return time, value, clock, start
+
+
+@pytest.mark.parametrize("slopes", [(40.0, -10.0), (-10.0, 40.0)])
+def test_half_period_changes_from_the_delay_to_the_next_edge(slopes):
+    time, value, clock, start = ramps(slopes)
+    halves = measure.half_periods(time, clock, start + PERIOD, PERIOD)
+    changes = measure.half_period_changes(time, value, halves, 2e-6)
+    assert changes == pytest.approx([slope * 23e-6 for slope in slopes], rel=1e-3)
+
+
+def test_half_period_changes_with_a_delay_past_the_edge_fail():
+    time, value, clock, start = ramps((1.0, 1.0))
+    halves = measure.half_periods(time, clock, start + PERIOD, PERIOD)
+    with pytest.raises(BenchDataError):
+        measure.half_period_changes(time, value, halves, PERIOD / 2)
+
+
+def test_peak_to_peak_after_edges_leaves_out_the_delay():
+    """Ramps of 40 and -10 V/s reach 1 mV and -0.25 mV by the edge, and their first 2 us are left out."""
+    time, value, clock, start = ramps((40.0, -10.0))
+    halves = measure.half_periods(time, clock, start + PERIOD, PERIOD)
+    end = PERIOD / 2 - LAG
+    assert measure.peak_to_peak_after_edges(time, value, halves, 2e-6) == pytest.approx(50 * end, rel=1e-4)
+    assert measure.peak_to_peak_after_edges(time, value, halves, 10e-6) == pytest.approx(50 * end, rel=1e-4)
+    low = measure.peak_to_peak_after_edges(time, np.abs(value), halves, 2e-6)
+    assert low == pytest.approx(40 * end - 10 * (2e-6 - LAG), rel=1e-4)
+
+
 # GAIN AND WORST OF TWO
 
 def test_gain_in_either_order():

@@ -35,7 +35,8 @@ def chopped_run(folder, bench, levels, gain, offset=0.0, ripple=0.0, periods=Non
     emf = np.array([levels[k] for k in index])
     first_half = ((time - START) % PERIOD) < PERIOD / 2
     square = np.where(first_half, 1.0, -1.0)
-    columns = {"time": time, "vout": gain * (emf + offset) + ripple * square, "emf": emf}
+    columns = {"time": time, "vout": gain * (emf + offset) + ripple * square, "emf": emf,
+               "common": np.full_like(time, 1.65)}
     if clock:
         columns["clock"] = np.where(first_half | (time < START), 0.0, 3.3)
     write_table(folder / f"{bench}.dat", columns)
@@ -72,6 +73,134 @@ def test_gain_run_short_of_its_schedule_fails(tmp_path):
 def test_gain_with_swapped_output_fails(tmp_path):
     levels = [0, 0, -6.6e-3, -6.6e-3, -1.65e-3, -1.65e-3, 1.65e-3, 1.65e-3, 6.6e-3, 6.6e-3]
     chopped_run(tmp_path, "gain", levels, -32.0)
+    with pytest.raises(BenchDataError):
+        post.gain(tmp_path)
+
+
+# OUTPUT AT FULL SCALE
+# The gain bench's -2 mV/V level is held in periods 2 and 3, and period 1 is the balanced reference.
+
+GAIN_LEVELS = [0, 0, -6.6e-3, -6.6e-3, -1.65e-3, -1.65e-3, 1.65e-3, 1.65e-3, 6.6e-3, 6.6e-3]
+LAG = 50e-9  # the output moves this long after the clk edge, which the clock driver delays
+HALF = PERIOD / 2
+VCM = 1.65
+
+
+def gain_shape_run(folder, droops=(0.0, 0.0), other_droop=0.0, shift=0.0, settling_shift=0.0, swing=0.0,
+                   spike=0.0, gain=32.0, periods=10, columns=("time", "vout", "emf", "common", "clock")):
+    """Gain run whose output droops linearly through each half period, around the level's own value.
+
+    droops gives the change from 2 us after the edge to the next edge, as a share of the output, in the
+    first and second half of period 3, and other_droop the same in every other period. The common mode
+    moves by shift at -2 mV/V, by settling_shift in period 0, swings by swing peak to peak as a sine
+    of the half period, and carries a spike that has died out 2 us after each edge.
+    """
+    time = np.arange(0.0, START + periods * PERIOD + 1e-9, 10e-9)
+    # as on the bench, each level steps in 5 us after its first period starts
+    level = np.clip(((time - START - 5e-6) // PERIOD).astype(int), 0, periods - 1)
+    emf = np.array([GAIN_LEVELS[k] for k in level])
+    output = gain * emf
+    since_edge = (time - START) % HALF
+    since_switch = (time - START - LAG) % HALF
+    half = ((time - START - LAG) // HALF).astype(int)
+    share = np.where(half == 6, droops[0], np.where(half == 7, droops[1], other_droop))
+    ramp = -share * np.abs(output) * np.sign(output) * (since_switch - HALF / 2) / (HALF - 2e-6)
+    vout = output + ramp + spike * np.exp(-since_switch / 100e-9) * (time > START)
+    common = VCM + shift * (emf < -5e-3) + settling_shift * (time < START + PERIOD)
+    common = common + swing / 2 * np.sin(2 * np.pi * since_edge / HALF) + 5 * swing * np.exp(-since_switch / 100e-9)
+    clock = np.where(((time - START) % PERIOD < HALF) | (time < START), 0.0, 3.3)
+    table = {"time": time, "vout": vout, "emf": emf, "common": common, "clock": clock}
+    write_table(folder / "gain.dat", {name: table[name] for name in columns})
+    write_schedule(folder, "gain", time[-1])
+
+
+@pytest.mark.parametrize("droops, worst", [((2e-3, 5e-4), 0.2), ((5e-4, 2e-3), 0.2), ((-2e-3, 5e-4), 0.2),
+                                           ((5e-4, -2e-3), 0.2), ((1e-3, 1e-3), 0.1)])
+def test_droop_is_the_worst_half_period(tmp_path, droops, worst):
+    gain_shape_run(tmp_path, droops=droops)
+    assert post.gain(tmp_path)["droop_percent"] == pytest.approx(worst, rel=1e-3)
+
+
+def test_droop_is_read_at_minus_2_mv_per_volt(tmp_path):
+    """Every other period droops by 1 %, and only period 3's 0.05 % may count."""
+    gain_shape_run(tmp_path, droops=(5e-4, 5e-4), other_droop=1e-2)
+    assert post.gain(tmp_path)["droop_percent"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_droop_at_gain_64_is_a_share_of_its_own_output(tmp_path):
+    gain_shape_run(tmp_path, droops=(4e-2, 3e-2), gain=64.0)
+    assert post.gain(tmp_path)["droop_percent"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_droop_leaves_out_the_spike_after_each_edge(tmp_path):
+    gain_shape_run(tmp_path, droops=(1e-3, 1e-3), spike=50e-3)
+    assert post.gain(tmp_path)["droop_percent"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_droop_of_a_stopped_run(tmp_path):
+    """The gain_g64 rows stop the deck after period 7, which still holds the -2 mV/V period."""
+    gain_shape_run(tmp_path, droops=(3e-2, 1e-2), gain=64.0, periods=8)
+    figures = post.gain(tmp_path)
+    assert figures["droop_percent"] == pytest.approx(3.0, rel=1e-3)
+    assert "full_scale_gain_db" not in figures
+
+
+@pytest.mark.parametrize("shift", [6e-3, -6e-3])
+def test_common_mode_shift_magnitude(tmp_path, shift):
+    gain_shape_run(tmp_path, shift=shift, settling_shift=30e-3)
+    assert post.gain(tmp_path)["cm_shift_mv"] == pytest.approx(6.0, abs=1e-3)
+
+
+def test_common_mode_ripple_leaves_out_2_us_after_each_edge(tmp_path):
+    """The sine swings 4 mV, and the 20 mV spike after each edge is gone 2 us later."""
+    gain_shape_run(tmp_path, swing=4e-3, shift=-50e-3)
+    assert post.gain(tmp_path)["cm_ripple_mv"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_common_mode_ripple_of_a_still_output_is_zero(tmp_path):
+    gain_shape_run(tmp_path)
+    figures = post.gain(tmp_path)
+    assert figures["cm_ripple_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["cm_shift_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gain_figures_unchanged_by_the_shape(tmp_path):
+    gain_shape_run(tmp_path, droops=(2e-3, 2e-3), other_droop=2e-3, swing=4e-3, shift=6e-3)
+    figures = post.gain(tmp_path)
+    assert figures["gain_db"] == pytest.approx(30.103, abs=2e-3)
+    assert figures["full_scale_gain_db"] == pytest.approx(30.103, abs=2e-3)
+
+
+@pytest.mark.parametrize("missing", ["common", "clock"])
+def test_gain_without_common_mode_or_clock_fails(tmp_path, missing):
+    gain_shape_run(tmp_path, columns=[name for name in ("time", "vout", "emf", "common", "clock") if name != missing])
+    assert post.main(["gain", str(tmp_path)]) == 1
+
+
+def test_gain_with_a_clock_edge_missing_fails(tmp_path):
+    gain_shape_run(tmp_path)
+    table = np.loadtxt(tmp_path / "gain.dat", skiprows=1)
+    held = (table[:, 0] > START + 3 * PERIOD + 10e-6) & (table[:, 0] < START + 4 * PERIOD - 10e-6)
+    table[held, 4] = 0.0
+    np.savetxt(tmp_path / "gain.dat", table, header="time vout emf common clock", comments="")
+    with pytest.raises(BenchDataError, match="clock edges"):
+        post.gain(tmp_path)
+
+
+def test_gain_with_garbled_common_mode_fails(tmp_path):
+    gain_shape_run(tmp_path)
+    lines = (tmp_path / "gain.dat").read_text().splitlines()
+    words = lines[5000].split()
+    words[3] = "1.6x"
+    lines[5000] = " ".join(words)
+    (tmp_path / "gain.dat").write_text("\n".join(lines) + "\n")
+    assert post.main(["gain", str(tmp_path)]) == 1
+
+
+def test_gain_with_a_balanced_period_3_fails(tmp_path):
+    """A schedule that puts period 3 anywhere but -2 mV/V must not give a droop."""
+    gain_shape_run(tmp_path)
+    (tmp_path / "gain.schedule").write_text(f"period {PERIOD}\nstart {START - 2 * PERIOD}\nstop {START + 10 * PERIOD}\n")
     with pytest.raises(BenchDataError):
         post.gain(tmp_path)
 

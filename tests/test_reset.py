@@ -37,17 +37,18 @@ def clock(time, held_from, released_at, phase_one_first=True, short_by=0.0):
 
 def write_run(folder, settled=0.2112, tau=5e-6, imbalance=2.0, gain=32.0, stop=START + 5 * PERIOD,
               vcm_dip=4e-3, vcm_tau=1.25e-6, vcm_left=0.0, offset=0.0, late_drift=0.0, off=16e-6,
-              phase_one_first=True, short_by=0.0, held=True, points=100001, fall=FALL, phase=PHASE):
+              phase_one_first=True, short_by=0.0, held=True, points=100001, fall=FALL, phase=PHASE,
+              bridge=SUPPLY, ripple=1e-3):
     time = np.linspace(0.0, stop, points)
     since = np.clip(time - phase, 0.0, None)
     running = time >= phase
-    square = np.where(((time - START) % PERIOD) < PERIOD / 2, 1e-3, -1e-3)
+    square = np.where(((time - START) % PERIOD) < PERIOD / 2, ripple, -ripple)
     vout = np.where(running, settled * (1 - np.exp(-since / tau)) + square, 0.0)
     vout = vout + np.where(time < RISE, settled + square, 0.0) + gain * offset * running
     vout = vout + late_drift * np.clip(time - 3 * PERIOD, 0.0, None) / PERIOD
     vcm = 1.65 - vcm_dip * np.exp(-np.clip(time - RISE, 0.0, None) / vcm_tau) * (time >= RISE)
     vcm = vcm + vcm_left * (time >= RISE)
-    emf = np.full_like(time, 1e-3 * imbalance * SUPPLY)
+    emf = np.full_like(time, 1e-3 * imbalance * bridge)
     ph1, ph2 = clock(time, RISE if held else stop, phase, phase_one_first, short_by)
     columns = {
         "time": time,
@@ -55,7 +56,7 @@ def write_run(folder, settled=0.2112, tau=5e-6, imbalance=2.0, gain=32.0, stop=S
         "common": vcm - 0.01,
         "vcm": vcm,
         "emf": emf,
-        "bridge": np.full_like(time, SUPPLY),
+        "bridge": np.full_like(time, bridge),
         "ph1": ph1,
         "ph2": ph2,
         "rst": np.where((time >= RISE) & (time < fall), SUPPLY, 0.0),
@@ -65,7 +66,7 @@ def write_run(folder, settled=0.2112, tau=5e-6, imbalance=2.0, gain=32.0, stop=S
                comments="")
     (folder / "reset.schedule").write_text(
         f"period {PERIOD}\nstart {START}\nstop {stop}\nrise {RISE}\noff {off}\non 18e-6\nfall {fall}\n"
-        f"imbalance {imbalance}\ngain {gain}\nsupply {SUPPLY}\n")
+        f"imbalance {imbalance}\ngain {gain}\nsupply {SUPPLY}\nbridge_supply {bridge}\n")
 
 
 def expected_settle(tau, settled):
@@ -127,6 +128,45 @@ def test_offset_after_release(tmp_path, offset):
     figures = reset.reset(tmp_path)
     assert figures["offset_uv"] == pytest.approx(10.0, rel=1e-3)
     assert "settle_us" not in figures
+
+
+@pytest.mark.parametrize("ripple", [2e-3, -0.5e-3])
+def test_ripple_after_release(tmp_path, ripple):
+    """A square wave of +-2 mV has a fundamental of 16/pi mV peak to peak, of either sign."""
+    write_run(tmp_path, settled=0.0, imbalance=0.0, ripple=ripple, stop=PHASE + 2 * PERIOD + 5e-6)
+    figures = reset.reset(tmp_path)
+    assert figures["ripple_mv"] == pytest.approx(8 / math.pi * abs(ripple) * 1e3, rel=1e-3)
+
+
+def test_ripple_is_read_from_the_first_phase(tmp_path):
+    """The output is held at zero until the clock restarts, so a window from rst falling would read less."""
+    write_run(tmp_path, settled=0.0, imbalance=0.0, fall=30.1e-6, phase=START + PERIOD, stop=START + 4 * PERIOD)
+    assert reset.reset(tmp_path)["ripple_mv"] == pytest.approx(8 / math.pi, rel=1e-3)
+
+
+def test_bridge_on_its_own_supply(tmp_path):
+    """2 mV/V of a 2.5 V bridge gives 5 mV of EMF, which the release must settle to."""
+    write_run(tmp_path, settled=32 * 5e-3, bridge=2.5)
+    figures = reset.reset(tmp_path)
+    assert figures["settled_ratio"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(expected_settle(5e-6, 32 * 5e-3), abs=0.01)
+
+
+def test_bridge_supply_missing_from_the_schedule_fails(tmp_path):
+    write_run(tmp_path)
+    text = (tmp_path / "reset.schedule").read_text()
+    (tmp_path / "reset.schedule").write_text(text.replace("bridge_supply 3.3\n", ""))
+    with pytest.raises(BenchDataError, match="bridge_supply"):
+        reset.reset(tmp_path)
+
+
+def test_bridge_far_below_its_stated_supply_fails(tmp_path):
+    """An EMF under half of 2 mV/V of the stated bridge supply is a bench that did not apply it."""
+    write_run(tmp_path, settled=32 * 2e-3, bridge=1.0)
+    text = (tmp_path / "reset.schedule").read_text()
+    (tmp_path / "reset.schedule").write_text(text.replace("bridge_supply 1.0", "bridge_supply 3.3"))
+    with pytest.raises(BenchDataError, match="imbalance EMF"):
+        reset.reset(tmp_path)
 
 
 def test_offset_with_imbalance_left_fails(tmp_path):

@@ -13,7 +13,9 @@ from pathlib import Path
 from .data import BenchDataError, read_logged
 
 FULL_SCALE_UV = 2e-3 * 3.3 * 1e6  # 6.6 mV at the input
-NOMINAL_GAIN_DB = 20 * math.log10(32)
+NOMINAL_GAIN = 32
+NOMINAL_GAIN_DB = 20 * math.log10(NOMINAL_GAIN)
+GAINS = (8, 16, 32, 64)
 CLOCK_COUPLING_UV_PER_AF = 0.21  # 0.21 mV per fF of net clock coupling onto xp
 RIPPLE_V = 20e-3
 RIPPLE_HARMONIC = 21  # 420 kHz over 20 kHz
@@ -61,6 +63,27 @@ class Figures:
     def parameters(self, where):
         path = self.folder("toubra", "model", where) / "parameters.json"
         return json.loads(path.read_text()) if path.is_file() else None
+
+    def setting(self, bench, where):
+        """Gain setting of one run, from its folder name (tt_gain_64_...), or 32 where none is given.
+
+        A model run's parameters.json also names its setting, and the two must agree.
+        """
+        words = where.split("_")
+        named = [words[index + 1] for index, word in enumerate(words[:-1]) if word == "gain"]
+        gain = NOMINAL_GAIN
+        if named:
+            try:
+                gain = float(named[-1])
+            except ValueError:
+                raise BenchDataError(f"run {bench}/{where}: gain setting {named[-1]!r} is not a number") from None
+        if gain not in GAINS:
+            raise BenchDataError(f"run {bench}/{where}: gain setting {gain:g} is not one of {GAINS}")
+        if bench == "model":
+            parameters = self.parameters(where)
+            if parameters is not None and "gain" in parameters and parameters["gain"] != gain:
+                raise BenchDataError(f"run model/{where} was simulated at gain {parameters['gain']}, not {gain:g}")
+        return int(gain)
 
 
 def worst(values, key=abs):
@@ -154,19 +177,26 @@ def noise_terms(figures):
 
 
 def gain_terms(figures):
+    """Gain-error terms, the model's for each gain setting it ran at and the rows' at gain 32.
+
+    Each setting's capacitor ratio is compared with that setting's own gain.
+    """
     terms = []
-    loop = {}
-    ratio = {}
+    loop = {gain: {} for gain in GAINS}
+    ratio = {gain: {} for gain in GAINS}
     for where in figures.corners("toubra", "model"):
         log = figures.log("toubra", "model", where)
         if all(name in log for name in ("a0_db", "cin_ff", "cfb_ff", "cp_ff")):
+            gain = figures.setting("model", where)
             total = log["cin_ff"] + log["cfb_ff"] + log["cp_ff"]
-            loop[where] = -100 * total / (log["cfb_ff"] * 10 ** (log["a0_db"] / 20))
-            ratio[where] = 100 * (log["cin_ff"] / log["cfb_ff"] / 32 - 1)
-    found = worst(loop)
-    terms.append(("finite loop gain, -(Cin+Cfb+Cp)/(Cfb A0)", "-1.1 % at 70 dB",
-                  *((f"{found[1]:+.4f} % at {found[0]}", f"{found[1] * 1e4:+.0f} ppm of reading", run_name(figures, "toubra", "model", found[0]))
-                    if found else (None, None, None))))
+            loop[gain][where] = -100 * total / (log["cfb_ff"] * 10 ** (log["a0_db"] / 20))
+            ratio[gain][where] = 100 * (log["cin_ff"] / log["cfb_ff"] / gain - 1)
+    for gain in GAINS:
+        found = worst(loop[gain])
+        if found or gain == NOMINAL_GAIN:
+            terms.append((f"finite loop gain, -(Cin+Cfb+Cp)/(Cfb A0), gain {gain}", "-1.1 % at 70 dB" if gain == NOMINAL_GAIN else "",
+                          *((f"{found[1]:+.4f} % at {found[0]}", f"{found[1] * 1e4:+.0f} ppm of reading",
+                             run_name(figures, "toubra", "model", found[0])) if found else (None, None, None))))
     spike = {}
     chopped, static = figures.row("toubra", "gain"), {}
     for where in figures.corners("toubra", "bandwidth"):
@@ -174,15 +204,17 @@ def gain_terms(figures):
         if value is not None and where in chopped:
             spike[where] = 100 * (10 ** ((chopped[where] - value) / 20) - 1)
     found = worst(spike)
-    terms.append(("chopper-edge spike, chopped against static gain", "-0.25 %",
+    terms.append(("chopper-edge spike, chopped against static gain, gain 32", "-0.25 %",
                   *((f"{found[1]:+.3f} % at {found[0]}", f"{found[1] * 1e4:+.0f} ppm of reading",
                      f"{run_name(figures, 'toubra', 'gain', found[0])} against bandwidth") if found else (None, None, None))))
-    found = worst(ratio)
-    terms.append(("capacitor ratio Cin/Cfb against 32", "0.7 % perimeter",
-                  *((f"{found[1]:+.4f} % at {found[0]}", f"{found[1] * 1e4:+.0f} ppm of reading", run_name(figures, "toubra", "model", found[0]))
-                    if found else (None, None, None))))
+    for gain in GAINS:
+        found = worst(ratio[gain])
+        if found or gain == NOMINAL_GAIN:
+            terms.append((f"capacitor ratio Cin/Cfb against {gain}", "0.7 % perimeter" if gain == NOMINAL_GAIN else "",
+                          *((f"{found[1]:+.4f} % at {found[0]}", f"{found[1] * 1e4:+.0f} ppm of reading",
+                             run_name(figures, "toubra", "model", found[0])) if found else (None, None, None))))
     found = worst({where: value - NOMINAL_GAIN_DB for where, value in chopped.items()})
-    terms.append(("gain against 30.10 dB (row, +-0.3 dB)", "-0.2 dB worst",
+    terms.append(("gain against 30.10 dB (row, +-0.3 dB), gain 32", "-0.2 dB worst",
                   *((f"{found[1]:+.4f} dB at {found[0]}", f"{(10 ** (found[1] / 20) - 1) * 1e6:+.0f} ppm of reading",
                      run_name(figures, "toubra", "gain", found[0])) if found else (None, None, None))))
     return terms
@@ -222,6 +254,12 @@ def duty_ota_offsets(root):
     return found
 
 
+def columns(rows, gap=2):
+    """Lines of the rows with every column as wide as its longest entry and gap spaces after it."""
+    widths = [max(len(row[index]) for row in rows) + gap for index in range(len(rows[0]) - 1)]
+    return ["".join(text.ljust(width) for text, width in zip(row, widths)) + row[-1] for row in rows]
+
+
 SECTIONS = [("OFFSET, INPUT-REFERRED", offset_terms), ("NOISE AT 20 KHZ, INPUT-REFERRED", noise_terms),
             ("GAIN ERROR", gain_terms), ("SUPPLY COUPLING", supply_terms)]
 
@@ -231,13 +269,15 @@ def main(root="."):
     print(f"Full scale: 2 mV/V x 3.3 V = {FULL_SCALE_UV / 1e3:.1f} mV at the input, {FULL_SCALE_UV * 32e-3:.0f} mV at the output.")
     missing = 0
     for title, section in SECTIONS:
-        print(f"\n{title}")
-        print(f"  {'term':<56}{'plan':<22}{'measured':<52}{'referred':<22}run")
+        rows = []
         for term, plan, measured, referred, run in section(figures):
             if measured is None:
                 missing += 1
                 measured, referred, run = "not measured", "", ""
-            print(f"  {term:<56}{plan:<22}{measured:<52}{referred:<22}{run}")
+            rows.append((term, plan, measured, referred, run))
+        print(f"\n{title}")
+        for line in columns([("term", "plan", "measured", "referred", "run")] + rows):
+            print(f"  {line}")
     if missing:
         print(f"\n{missing} terms not measured: run make signoff, and make model for the OTA offset")
     return 0

@@ -85,6 +85,54 @@ def half_period_difference(time, value, clock, start, period, count, delay):
     return float(np.mean(samples[True][1]) - np.mean(samples[False][1]))
 
 
+def half_periods(time, clock, start, period, count=1):
+    """(edge, next edge) of each half period in count whole periods from start, from the clock itself.
+
+    Edges of either direction are taken from a quarter period early, as in half_period_difference,
+    and the edge that closes the last half period is taken as well.
+    """
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    first, stop = start - period / 4, start + count * period - period / 4
+    if time[0] > first or time[-1] < stop + period / 2:
+        raise BenchDataError("half-period window lies outside the run")
+    if np.ptp(clock) <= 0:
+        raise BenchDataError("the clock does not move")
+    level = 0.5 * (np.min(clock) + np.max(clock))
+    edges = np.sort(np.concatenate([crossings(time, clock, level, rising) for rising in (True, False)]))
+    inside = edges[(edges >= first) & (edges < stop)]
+    if len(inside) != 2 * count:
+        raise BenchDataError(f"{len(inside)} clock edges in {count} periods, not {2 * count}")
+    later = edges[edges >= stop]
+    if later.size == 0:
+        raise BenchDataError("no clock edge closes the last half period")
+    edges = np.append(inside, later[0])
+    if np.max(np.abs(np.diff(edges) - period / 2)) > 0.01 * period:
+        raise BenchDataError("clock edges are not half a period apart")
+    return [(float(a), float(b)) for a, b in zip(edges[:-1], edges[1:])]
+
+
+def half_period_changes(time, value, halves, delay):
+    """Change of value from delay after each edge to the next edge, one for each half period."""
+    if not halves or not 0 < delay < min(end - edge for edge, end in halves):
+        raise BenchDataError(f"delay {delay} s is not inside every half period")
+    return [float(np.interp(end, time, value) - np.interp(edge + delay, time, value)) for edge, end in halves]
+
+
+def peak_to_peak_after_edges(time, value, halves, delay):
+    """Peak to peak of value over the half periods, leaving out the first delay after each edge."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not halves or not 0 < delay < min(end - edge for edge, end in halves):
+        raise BenchDataError(f"delay {delay} s is not inside every half period")
+    kept = []
+    for edge, end in halves:
+        inside = (time > edge + delay) & (time < end)
+        kept += [np.interp([edge + delay, end], time, value), value[inside]]
+    kept = np.concatenate(kept)
+    return float(np.max(kept) - np.min(kept))
+
+
 def gain_between(out_low, out_high, in_low, in_high):
     if in_high == in_low:
         raise BenchDataError("the two input levels are equal")

@@ -20,6 +20,9 @@ from .track import track
 
 CM_LIMIT = 0.05  # output common mode against vcm at .op, V
 SAMPLE_DELAY = 12.5e-6  # datasheet's ADC sampling instant after each clk edge
+EDGE_DELAY = 2e-6  # droop and common-mode ripple are read from this long after each clk edge
+BALANCED_PERIOD = 1  # gain bench periods: the second balanced one and the second at -2 mV/V
+NEGATIVE_PERIOD = 3
 
 
 def schedule(folder, bench, table):
@@ -56,7 +59,33 @@ def gain(folder):
         full = measure.gain_between(mean("vout", 3), mean("vout", 9), mean("emf", 3), mean("emf", 9))
         figures["full_scale_gain_db"] = measure.to_db(full)
     figures["ripple_mv"] = ripple * 1e3
+    figures.update(full_scale_shape(folder, table, period, start))
     return figures
+
+
+def full_scale_shape(folder, table, period, start):
+    """Droop and output common mode in the -2 mV/V period of the gain bench.
+
+    The droop is the largest change over one half period, from EDGE_DELAY after its clk edge to the
+    next edge, as a share of the period's mean output. The common mode is compared with the balanced
+    period, and its ripple leaves out EDGE_DELAY after each edge, where the chopper spikes are.
+    """
+    extra = read_table(folder / "gain.dat", ["time", "common", "clock"], min_rows=100)
+    time = extra["time"]
+    negative = start + NEGATIVE_PERIOD * period
+    if measure.window_mean(time, table["emf"], negative, negative + period) >= 0:
+        raise BenchDataError(f"the bridge is not at a negative imbalance in period {NEGATIVE_PERIOD}")
+    halves = measure.half_periods(time, extra["clock"], negative, period)
+    output = measure.window_mean(time, table["vout"], negative, negative + period)
+    if output == 0:
+        raise BenchDataError("the output is zero at -2 mV/V")
+    changes = measure.half_period_changes(time, table["vout"], halves, EDGE_DELAY)
+    balanced = start + BALANCED_PERIOD * period
+    shift = (measure.window_mean(time, extra["common"], negative, negative + period)
+             - measure.window_mean(time, extra["common"], balanced, balanced + period))
+    return {"droop_percent": max(abs(change) for change in changes) / abs(output) * 100,
+            "cm_shift_mv": abs(shift) * 1e3,
+            "cm_ripple_mv": measure.peak_to_peak_after_edges(time, extra["common"], halves, EDGE_DELAY) * 1e3}
 
 
 def offset(folder):

@@ -14,7 +14,7 @@ CM_LIMIT = 0.05  # output common mode against vcm, V
 STEP = 0.5e-6  # spacing of the sliding period windows
 OFFSET_PERIODS = 2
 COLUMNS = ["time", "vout", "common", "vcm", "emf", "bridge", "ph1", "ph2", "rst"]
-SCHEDULE = ["period", "start", "stop", "rise", "off", "on", "fall", "imbalance", "gain", "supply"]
+SCHEDULE = ["period", "start", "stop", "rise", "off", "on", "fall", "imbalance", "gain", "supply", "bridge_supply"]
 
 
 def read_run(folder):
@@ -119,7 +119,7 @@ def settling(table, schedule, phase_start):
     settled = measure.settle_time(starts, period, means, final, tolerance, common, CM_LIMIT)
     emf = measure.window_mean(table["time"], table["emf"], phase_start + (count - 1) * period,
                               phase_start + count * period)
-    expected = 1e-3 * schedule["imbalance"] * schedule["supply"]
+    expected = 1e-3 * schedule["imbalance"] * schedule["bridge_supply"]
     if abs(emf) < 0.5 * abs(expected):
         raise BenchDataError(f"the imbalance EMF at the end is {emf * 1e3:.4g} mV")
     return {
@@ -131,7 +131,7 @@ def settling(table, schedule, phase_start):
 
 
 def offset(table, schedule, phase_start):
-    """Input-referred mean of the first whole periods after the first phase."""
+    """Input-referred mean of the first whole periods after the first phase, and the 20 kHz ripple of the first."""
     period = schedule["period"]
     if phase_start + OFFSET_PERIODS * period > schedule["stop"] * (1 + 1e-9):
         raise BenchDataError("the run ends before the offset periods")
@@ -139,7 +139,8 @@ def offset(table, schedule, phase_start):
     if abs(emf) > 1e-6:
         raise BenchDataError(f"the bridge is not balanced ({emf * 1e6:.3g} uV)")
     mean = measure.window_mean(table["time"], table["vout"], phase_start, phase_start + OFFSET_PERIODS * period)
-    return {"offset_uv": abs(mean / schedule["gain"]) * 1e6}
+    ripple = measure.fundamental_pp(table["time"], table["vout"], phase_start, period)
+    return {"offset_uv": abs(mean / schedule["gain"]) * 1e6, "ripple_mv": ripple * 1e3}
 
 
 def reset(folder):
