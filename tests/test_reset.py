@@ -152,6 +152,17 @@ def test_bridge_on_its_own_supply(tmp_path):
     assert figures["settle_us"] == pytest.approx(expected_settle(5e-6, 32 * 5e-3), abs=0.01)
 
 
+@pytest.mark.parametrize("shift", [0.066, -0.066])
+def test_common_mode_left_off_vcm_fails(tmp_path, shift):
+    write_run(tmp_path)
+    table = np.loadtxt(tmp_path / "reset.dat", skiprows=1)
+    header = (tmp_path / "reset.dat").read_text().splitlines()[0]
+    table[:, header.split().index("common")] += shift
+    np.savetxt(tmp_path / "reset.dat", table, header=header, comments="")
+    with pytest.raises(BenchDataError, match="common mode ends"):
+        reset.reset(tmp_path)
+
+
 def test_bridge_supply_missing_from_the_schedule_fails(tmp_path):
     write_run(tmp_path)
     text = (tmp_path / "reset.schedule").read_text()

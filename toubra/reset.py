@@ -116,6 +116,9 @@ def settling(table, schedule, phase_start):
     final = whole[-1]
 
     starts, means, common = sliding_means(table, fall, period, phase_start + count * period)
+    if abs(common[-1]) > CM_LIMIT:
+        raise BenchDataError(f"the output common mode ends {common[-1] * 1e3:+.1f} mV from vcm, "
+                             f"beyond {CM_LIMIT * 1e3:g} mV")
     settled = measure.settle_time(starts, period, means, final, tolerance, common, CM_LIMIT)
     emf = measure.window_mean(table["time"], table["emf"], phase_start + (count - 1) * period,
                               phase_start + count * period)
