@@ -257,7 +257,7 @@ def duty_ota_offsets(root):
 def columns(rows, gap=2):
     """Lines of the rows with every column as wide as its longest entry and gap spaces after it."""
     widths = [max(len(row[index]) for row in rows) + gap for index in range(len(rows[0]) - 1)]
-    return ["".join(text.ljust(width) for text, width in zip(row, widths)) + row[-1] for row in rows]
+    return [("".join(text.ljust(width) for text, width in zip(row, widths)) + row[-1]).rstrip() for row in rows]
 
 
 SECTIONS = [("OFFSET, INPUT-REFERRED", offset_terms), ("NOISE AT 20 KHZ, INPUT-REFERRED", noise_terms),
