@@ -5,15 +5,16 @@ TOUBRA residual input offset
 .options method=gear reltol=1e-4 noopiter itl1=500 itl2=500
 
 * SCHEDULE
-* The .op is taken with the bridge balanced. One period settles, the next is averaged balanced, then a
-* 0.5 mV/V step gives the gain in period 3.
-.param tchop=50u tstart=5u tstop=205u
+* The .op is taken with the bridge balanced. One period settles, the next is averaged balanced, and a
+* 0.5 mV/V step 1 us into period 2 gives the gain over that period. The emf is averaged over the same
+* window, so only the output's settling after the step, a fraction of a microsecond, reaches the gain.
+.param tchop=50u tstart=5u tstop=155u
 .csparam tchop=tchop tstart=tstart tstop=tstop
 
 VDD vdd 0 {vdd}
 VBR vbr 0 {vdd}
 .include benches/clock.inc
-VIMB imb vbr PWL(0 0 {tstart+2*tchop+5u} 0 {tstart+2*tchop+6u} {1m*vdd})
+VIMB imb vbr PWL(0 0 {tstart+2*tchop+1u} 0 {tstart+2*tchop+2u} {1m*vdd})
 IREF vdd_dut iref 5u
 
 * The .op of a mismatch sample can miss from zero, so the floating inputs and the outputs start at

@@ -7,10 +7,10 @@ TOUBRA input-referred shift from synchronous supply ripple
 * SCHEDULE
 * The .op is taken with the bridge balanced. Period 1 is the baseline. Ripple at 0 deg runs in
 * period 2 and at 90 deg in period 3, each phase taken from the falling clk edge. The folded shift
-* settles within microseconds, so each period is averaged whole. A 0.5 mV/V step at period 4 gives
-* the gain in period 5. The ripple switches 1 us before each period boundary, because a supply step
+* settles within microseconds, so each period is averaged whole. A 0.5 mV/V step 1 us into period 4
+* gives the gain over that period. The ripple switches 1 us before each period boundary, because a supply step
 * on a clk edge stopped ff_cold sample 3 with "timestep too small" at node inp.
-.param tchop=50u tstart=5u tstop=305u fripple=420k ripple=20m
+.param tchop=50u tstart=5u tstop=255u fripple=420k ripple=20m
 * The maximum step gives 24 points per ripple period, 99 ns at 420 kHz. Against 20 ns it moved the
 * figure by at most 0.012 uV over the 30 samples of the sign-off, and one run at tt took 34 s of CPU
 * instead of 66 s (doc/notes/cpu-time.md).
@@ -23,7 +23,7 @@ BVDD vdd 0 V = {vdd} + {ripple}*(u(time-{ton})*u({tquad}-time)*sin(2*pi*{fripple
 BVBR vbr 0 V = {vdd} + {ripple}*(u(time-{ton})*u({tquad}-time)*sin(2*pi*{fripple}*(time-{tstart}))
 + + u(time-{tquad})*u({toff}-time)*cos(2*pi*{fripple}*(time-{tstart})))
 .include benches/clock.inc
-VIMB imb vbr PWL(0 0 {tstart+4*tchop} 0 {tstart+4*tchop+1u} {1m*vdd})
+VIMB imb vbr PWL(0 0 {tstart+4*tchop+1u} 0 {tstart+4*tchop+2u} {1m*vdd})
 IREF vdd_dut iref 5u
 
 * The .op of a mismatch sample can miss from zero, so the floating inputs and the outputs start at

@@ -7,8 +7,9 @@ TOUBRA residual offset change from 3.2 V to 3.3 V
 * SCHEDULE
 * Each supply is one run from its own .op with the bridge balanced, so xp/xn start at their DC and
 * need not settle through the pseudo-resistors. One period settles and the next is averaged. Only the
-* 3.3 V run steps 0.5 mV/V in at period 2 for the gain, which moves by far less than 0.1 % at 3.2 V.
-.param tchop=50u tstart=5u tlow=105u tstop=205u
+* 3.3 V run steps 0.5 mV/V in 1 us into period 2 for the gain, read over that period, which moves by far
+* less than 0.1 % at 3.2 V.
+.param tchop=50u tstart=5u tlow=105u tstop=155u
 * The supplies are DC, so only the chop edges need short steps. A 200 ns maximum step against 50 ns
 * moved the figure by at most 0.021 uV over the 30 samples of the sign-off (doc/notes/cpu-time.md).
 .param tmax=200n
@@ -17,7 +18,7 @@ TOUBRA residual offset change from 3.2 V to 3.3 V
 VDD vdd 0 {vdd}
 VBR vbr 0 {vdd}
 .include benches/clock.inc
-VIMB imb vbr PWL(0 0 {tstart+2*tchop+5u} 0 {tstart+2*tchop+6u} {1m*vdd})
+VIMB imb vbr PWL(0 0 {tstart+2*tchop+1u} 0 {tstart+2*tchop+2u} {1m*vdd})
 IREF vdd_dut iref 5u
 
 * The .op of a mismatch sample can miss from zero, so the floating inputs and the outputs start at

@@ -207,14 +207,14 @@ def test_gain_with_a_balanced_period_3_fails(tmp_path):
 
 @pytest.mark.parametrize("offset", [20e-6, -20e-6])
 def test_offset_keeps_magnitude_of_either_sign(tmp_path, offset):
-    chopped_run(tmp_path, "offset", [0, 0, 1.65e-3, 1.65e-3], 32.0, offset=offset, ripple=5e-3)
+    chopped_run(tmp_path, "offset", [0, 0, 1.65e-3], 32.0, offset=offset, ripple=5e-3)
     assert post.offset(tmp_path)["offset_uv"] == pytest.approx(20.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("ripple", [1e-3, -1e-3])
 def test_offset_ripple_and_half_difference(tmp_path, ripple):
     """A square wave of +-1 mV gives 8/pi mV of fundamental and 2 mV between the halves."""
-    chopped_run(tmp_path, "offset", [0, 0, 1.65e-3, 1.65e-3], 32.0, offset=20e-6, ripple=ripple)
+    chopped_run(tmp_path, "offset", [0, 0, 1.65e-3], 32.0, offset=20e-6, ripple=ripple)
     figures = post.offset(tmp_path)
     assert figures["ripple_mv"] == pytest.approx(8 / np.pi, rel=1e-3)
     assert figures["half_difference_mv"] == pytest.approx(2.0, rel=1e-3)
@@ -222,14 +222,14 @@ def test_offset_ripple_and_half_difference(tmp_path, ripple):
 
 def test_offset_ripple_comes_from_the_balanced_periods(tmp_path):
     """The imbalance step in period 2 must not reach the ripple figures."""
-    chopped_run(tmp_path, "offset", [0, 0, 1.65e-3, 1.65e-3], 32.0, ripple=0.5e-3)
+    chopped_run(tmp_path, "offset", [0, 0, 1.65e-3], 32.0, ripple=0.5e-3)
     figures = post.offset(tmp_path)
     assert figures["ripple_mv"] == pytest.approx(4 / np.pi, rel=1e-3)
     assert figures["half_difference_mv"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_offset_without_clock_fails(tmp_path):
-    chopped_run(tmp_path, "offset", [0, 0, 1.65e-3, 1.65e-3], 32.0, ripple=1e-3, clock=False)
+    chopped_run(tmp_path, "offset", [0, 0, 1.65e-3], 32.0, ripple=1e-3, clock=False)
     assert post.main(["offset", str(tmp_path)]) == 1
 
 
@@ -240,15 +240,15 @@ def test_offset_with_garbled_clock_fails(tmp_path):
 
 
 def supply_runs(folder, low_offset, high_offset, gain=32.0):
-    """Two runs at 3.2 V and 3.3 V with fixed input offsets; the 3.3 V run steps 1.65 mV in at period 2."""
-    for name, level, offset, periods in (("low", 3.2, low_offset, 2), ("high", 3.3, high_offset, 4)):
+    """Two runs at 3.2 V and 3.3 V with fixed input offsets; the 3.3 V run steps 1.65 mV in 1 us into period 2."""
+    for name, level, offset, periods in (("low", 3.2, low_offset, 2), ("high", 3.3, high_offset, 3)):
         time = np.linspace(0.0, START + periods * PERIOD, periods * 2000 + 1)
-        emf = np.where(time >= START + 2 * PERIOD + 5e-6, 1.65e-3, 0.0) if name == "high" else np.zeros_like(time)
+        emf = np.where(time >= START + 2 * PERIOD + 1e-6, 1.65e-3, 0.0) if name == "high" else np.zeros_like(time)
         square = np.where(((time - START) % PERIOD) < PERIOD / 2, 1.0, -1.0)
         write_table(folder / f"supply_{name}.dat", {"time": time, "vout": gain * (emf + offset) + 2e-4 * square,
                                                     "emf": emf, "supply": np.full_like(time, level)})
     (folder / "supply.schedule").write_text(
-        f"period {PERIOD}\nstart {START}\nlow {START + 2 * PERIOD}\nstop {START + 4 * PERIOD}\n")
+        f"period {PERIOD}\nstart {START}\nlow {START + 2 * PERIOD}\nstop {START + 3 * PERIOD}\n")
 
 
 @pytest.mark.parametrize("low, high, change", [(4e-6, 13e-6, 9.0), (13e-6, 4e-6, 9.0), (15e-6, -15e-6, 30.0),
@@ -279,10 +279,10 @@ def test_supply_missing_run_fails(tmp_path):
 
 @pytest.mark.parametrize("shifts", [(3e-6, -5e-6), (-5e-6, 3e-6)])
 def test_ripple_worst_phase_in_either_order(tmp_path, shifts):
-    time = np.linspace(0.0, START + 6 * PERIOD, 6 * 2000 + 1)
+    time = np.linspace(0.0, START + 5 * PERIOD, 5 * 2000 + 1)
     period_index = (time - START) // PERIOD
     shift = np.select([period_index == 2, period_index == 3], shifts, 0.0)
-    emf = np.where(time >= START + 4 * PERIOD + 5e-6, 1.65e-3, 0.0)
+    emf = np.where(time >= START + 4 * PERIOD + 1e-6, 1.65e-3, 0.0)
     write_table(tmp_path / "ripple.dat", {"time": time, "vout": 32.0 * (emf + shift + 1e-6), "emf": emf})
     write_schedule(tmp_path, "ripple", time[-1])
     figures = post.ripple(tmp_path)
@@ -291,14 +291,14 @@ def test_ripple_worst_phase_in_either_order(tmp_path, shifts):
 
 
 def test_run_that_stopped_early_fails(tmp_path):
-    chopped_run(tmp_path, "offset", [0, 0, 1.65e-3, 1.65e-3], 32.0)
+    chopped_run(tmp_path, "offset", [0, 0, 1.65e-3], 32.0)
     write_schedule(tmp_path, "offset", 1e-3)
     with pytest.raises(BenchDataError):
         post.offset(tmp_path)
 
 
 def test_missing_schedule_fails(tmp_path):
-    chopped_run(tmp_path, "offset", [0, 0, 1.65e-3, 1.65e-3], 32.0)
+    chopped_run(tmp_path, "offset", [0, 0, 1.65e-3], 32.0)
     (tmp_path / "offset.schedule").unlink()
     assert post.main(["offset", str(tmp_path)]) == 1
 

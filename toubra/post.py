@@ -92,8 +92,8 @@ def offset(folder):
     """Offset over the balanced period, with the output ripple that the same periods show."""
     table, period, start, mean = chopped(folder, "offset")
     balanced = mean("vout", 1)
-    stepped = mean("vout", 3)
-    gain_ratio = measure.gain_between(balanced, stepped, mean("emf", 1), mean("emf", 3))
+    stepped = mean("vout", 2)
+    gain_ratio = measure.gain_between(balanced, stepped, mean("emf", 1), mean("emf", 2))
     clock = read_table(folder / "offset.dat", ["time", "clock"], min_rows=100)["clock"]
     ripple = measure.fundamental_pp(table["time"], table["vout"], start + period, period)
     difference = measure.half_period_difference(table["time"], table["vout"], clock, start + period, period, 1,
@@ -120,8 +120,8 @@ def supply(folder):
         return measure.window_mean(table["time"], table[column], start + first * period,
                                    start + (first + count) * period)
 
-    gain_ratio = measure.gain_between(mean("high", "vout", 1), mean("high", "vout", 3),
-                                      mean("high", "emf", 1), mean("high", "emf", 3))
+    gain_ratio = measure.gain_between(mean("high", "vout", 1), mean("high", "vout", 2),
+                                      mean("high", "emf", 1), mean("high", "emf", 2))
     low = mean("low", "vout", 1) / gain_ratio
     high = mean("high", "vout", 1) / gain_ratio
     return {"offset_change_uv": abs(high - low) * 1e6, "offset_low_uv": low * 1e6, "offset_high_uv": high * 1e6}
@@ -130,7 +130,7 @@ def supply(folder):
 def ripple(folder):
     _, _, _, mean = chopped(folder, "ripple")
     baseline = mean("vout", 1)
-    gain_ratio = measure.gain_between(baseline, mean("vout", 5), mean("emf", 1), mean("emf", 5))
+    gain_ratio = measure.gain_between(baseline, mean("vout", 4), mean("emf", 1), mean("emf", 4))
     shifts = [(mean("vout", 2) - baseline) / gain_ratio, (mean("vout", 3) - baseline) / gain_ratio]
     worst, rss = measure.worst_and_rss(shifts)
     return {"shift_uv": worst * 1e6, "shift_rss_uv": rss * 1e6,
