@@ -119,3 +119,13 @@ largest fold in the model is at the fundamental, 0.37 uV.
 Verilator builds the model in about 11 s. The model bench takes 100 s of one core at each corner, of
 which the transistor gain run is 40 s and the static, capacitance and clock decks 50 s. `make model`
 at tt took the model bench, three ripple runs, nine duty runs and 17 s of model records.
+
+## Feedback low-pass
+
+The network now holds each island through two pseudo-resistor sections with a capacitor between the
+two midpoints (doc/notes/island-bias.md), while the model still carries one resistor per side from x to
+the feedback node. The model therefore keeps the first design's droop through each half period, about
+1 % of the output at gain 32, which the transistors no longer show. The period means and so the gain
+are not affected: the model bench at tt on the new network read +0.030, +0.023 and +0.036 dB at gains
+32, 8 and 64 (signoff sim of the model bench, extracted core), against +0.031, +0.023 and +0.038 dB
+before. The midpoint and its capacitor have not been added to the model.
