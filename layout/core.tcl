@@ -315,7 +315,7 @@ proc cap {x y size top bot} {
     return [expr {$y + $hb + 4.0}]
 }
 
-# RHIGH KEEPER RESISTOR
+# RHIGH KEEPER RESISTORS
 # Drawn as straight segments in series, joined by metal2 at alternate ends,
 # so both terminals end at the bottom.
 
@@ -398,7 +398,7 @@ proc pairblock {y} {
 # between and beside them.
 
 set edge 58.0
-set left {vss vdd tail da folda sna spa psa csp csb_p crp crb_p outn kt1 kr1 vss ctrl vcm vbn kd kout vbp
+set left {vss vdd tail da folda sna spa psa csp csb_p crp crb_p outn kt1 kr1 vss ctrl vcm vbn kd kout gate_k follow_k vbp
     vss ph2b ph2 ph1b ph1}
 set right {vss vdd tail db foldb snb spb psb csn csb_n crn crb_n outp kt2 kr2 vss}
 set i 0
@@ -414,9 +414,8 @@ proc nfet {args} { return [concat n $args] }
 proc pfet {args} { return [concat p $args] }
 
 # keeper resistors and CMFB capacitors
-set y [expr {[resistor 0 6.8 34 100 kout ctrl] + 6.8 + 0.8}]
-resistor -40 6.8 2 50 kt1 kr1
-resistor 40 6.8 2 50 kr2 kt2
+set y [expr {[resistor -20 6.8 4 25 kt1 kr1] + 6.8 + 0.8}]
+resistor 20 6.8 4 25 kr2 kt2
 channel 6.0 down
 set yk [expr {$y + 7.0}]
 set ycap 0
@@ -451,6 +450,16 @@ set y [uprow $y [list \
     [pfet 4 6 1 0 kt1 vbp vdd vdd] [pfet 10 1 1 0 kd outp kt1 kt1] [pfet 10 1 1 0 kout vcm kr1 kr1] \
     [pfet 4 6 1 0 kr1 vbp vdd vdd] [pfet 2 6 1 0 kout vbp vdd vdd] [pfet 4 6 1 1 kr2 vbp vdd vdd] \
     [pfet 10 1 1 1 kout vcm kr2 kr2] [pfet 10 1 1 1 kd outn kt2 kt2] [pfet 4 6 1 1 kt2 vbp vdd vdd]]]
+
+# keeper pseudo-resistor and its replica
+set y [uprow $y [list \
+    [pfet 0.65 10 1 0 mirror_k vbp vdd vdd] [nfet 0.65 10 1 0 mirror_k mirror_k vss vss] \
+    [nfet 0.65 10 1 0 gate_k mirror_k vss vss] [nfet 0.65 10 1 0 mirror_k mirror_k vss vss] \
+    [pfet 0.65 10 1 0 follow_k vbp vdd vdd]]]
+set y [uprow $y [list \
+    [pfet 1 4 1 0 vss vbn follow_k follow_k] [pfet 1 4 1 0 level_k level_k follow_k follow_k] \
+    [pfet 10 0.45 20 0 gate_k gate_k level_k level_k] \
+    [pfet 0.65 10 1 0 kout gate_k keep_k kout] [pfet 0.65 10 1 0 keep_k gate_k ctrl kout]]]
 
 # sinks, interdigitated
 set y [uprow $y [mirrored [list \

@@ -106,7 +106,7 @@ XMKT1 kt1 vbp vdd vdd sg13_hv_pmos w=4u l=6u ng=1 $ 1.25 uA, a quarter of a P un
 XMKT2 kr1 vbp vdd vdd sg13_hv_pmos w=4u l=6u ng=1
 XMKT3 kt2 vbp vdd vdd sg13_hv_pmos w=4u l=6u ng=1
 XMKT4 kr2 vbp vdd vdd sg13_hv_pmos w=4u l=6u ng=1
-XRKD1 kt1 kr1 vss rhigh w=0.5u l=100u $ 300 kOhm, 1.25 uA across it at 0.37 V
+XRKD1 kt1 kr1 vss rhigh w=0.5u l=100u $ 300 kOhm, carries the whole 1.25 uA at 0.37 V
 XRKD2 kt2 kr2 vss rhigh w=0.5u l=100u
 XMKP1 kd outp kt1 kt1 sg13_hv_pmos w=10u l=1u ng=1
 XMKR1 kout vcm kr1 kr1 sg13_hv_pmos w=10u l=1u ng=1
@@ -121,6 +121,22 @@ XMK3 kout kd vss vss sg13_hv_nmos w=2.5u l=8u ng=1 $ equal to XMK1
 XMKT5 kout vbp vdd vdd sg13_hv_pmos w=2u l=6u ng=1 $ 0.63 uA standing current
 XMK2 kout kout vss vss sg13_hv_nmos w=0.63u l=8u ng=1 $ sink current density at 0.63 uA
 
-XRK kout ctrl vss rhigh w=0.5u l=3400u $ 10 MOhm, keeper pole near 16 kHz
+* KEEPER PSEUDO-RESISTOR
+* Two PMOS in series join kout to ctrl, with their wells on kout and their gates one replica Vsg below vbn, which
+* kout follows within about 15 mV. Together they stay between 30 and 120 pS from -40 to 85 C, at least fifteen
+* times below the 2 nS of one Cs bank, so the SC branch sets the common mode while clocking. A follower and an
+* equal diode put level_k at vbn without loading it, and the replica hangs from level_k as in the network. Every
+* current here is a whole number of one P unit, so the follower and the level diode carry exactly the same.
+* Referring the replica to kout instead, or running the chain below about 20 pS, left the amplifier's .op
+* unresolved (doc/notes/keeper-pseudo-resistor.md).
+XMKE mirror_k vbp vdd vdd sg13_hv_pmos w=0.65u l=10u ng=1 $ 160 nA, the unit of this bias
+XMKN mirror_k mirror_k vss vss sg13_hv_nmos w=1.3u l=10u ng=2 $ two units, so the replica takes half
+XMKS gate_k mirror_k vss vss sg13_hv_nmos w=0.65u l=10u ng=1 $ replica sink, 80 nA
+XMKF follow_k vbp vdd vdd sg13_hv_pmos w=0.65u l=10u ng=1 $ one unit, half to the follower and half to the replica
+XMKW vss vbn follow_k follow_k sg13_hv_pmos w=1u l=4u ng=1 $ gate only on vbn
+XMKL level_k level_k follow_k follow_k sg13_hv_pmos w=1u l=4u ng=1 $ equal to the follower at equal current
+XMKG gate_k gate_k level_k level_k sg13_hv_pmos w=200u l=0.45u ng=20 $ deep in weak inversion
+XMKC1 kout gate_k keep_k kout sg13_hv_pmos w=0.65u l=10u ng=1 $ two in series, W/L 1/13500 of the replica
+XMKC2 keep_k gate_k ctrl kout sg13_hv_pmos w=0.65u l=10u ng=1
 
 .ends core
