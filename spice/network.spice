@@ -126,11 +126,12 @@ xpseudo_fn_inner middle_n gate_middle_n fn level_fn sg13_hv_pmos w=0.3u l=10u ng
 xpseudo_fn_outer fn gate_fn middle_n level_middle_n sg13_hv_pmos w=0.3u l=10u ng=1 $ as xpseudo_fp_outer
 
 * FEEDBACK LOW-PASS
-* One capacitor joins middle_p and middle_n, so the fp sections filter the chopped output and the xp sections
-* carry only its average, and the output no longer droops through each half period. Between the two sides it
-* filters only the difference, which is all that the chopped output carries, and the midpoints' common mode
-* follows fp and fn at once from power-up.
-xcmid middle_p middle_n cap_cmim w=18.21u l=18.21u $ 500 fF, 1 pF to ground for each side's difference, 3.5 ms at ss_hot
+* Each midpoint carries 1 pF to vcm, so the fp section filters the chopped output and the xp section carries
+* only its average, and the output no longer droops through each half period. The capacitors go to vcm rather
+* than vss so that the midpoints ramp with vcm at power-up. One capacitor between the two midpoints filtered the
+* difference alike but left the .op unresolved at ss_hot at gains 8 and 16.
+xcmid_p middle_p vcm cap_cmim w=25.8u l=25.8u $ 1 pF, 3.5 ms with a 3.5 GOhm section at ss_hot
+xcmid_n middle_n vcm cap_cmim w=25.8u l=25.8u $ as xcmid_p
 
 * ESTIMATED PARASITICS
 Cwire_xp xp vss 20f $ shielded routing to the OTA gate
