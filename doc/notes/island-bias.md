@@ -1,13 +1,11 @@
 # Island bias
 
 Each island (xp, xn) is held by two equal pseudo-resistor sections in series, from xp to middle_p and from
-middle_p to fp, about 10 GOhm in all at tt. A 500 fF capacitor joins middle_p and middle_n. For the
-difference of the two sides it is 1 pF to ground at each midpoint, so the fp section and the capacitor
-low-pass the chopped output at about 30 Hz (3.5 ms at ss_hot), and the xp section carries only fp's
-average. The pseudo-resistors are still the only differential DC path of the islands, with the same
+middle_p to fp, about 10 GOhm in all at tt. Each midpoint carries 1 pF to vcm, so the fp section and the
+capacitor low-pass the chopped output at about 30 Hz (3.5 ms at ss_hot), and the xp section carries only
+fp's average. The pseudo-resistors are still the only differential DC path of the islands, with the same
 resistance as before, so the static benches, the DC loop around the OTA and the .op are unchanged. The
-common mode of the midpoints has no capacitor of its own and follows fp and fn at once, which keeps the
-start-up from a supply ramp as it was.
+capacitors return to vcm, so the midpoints ramp with vcm at power-up.
 
 ## Droop
 
@@ -16,7 +14,7 @@ carried the full chopped output and the output drooped through each half period 
 more with the sinh conduction at large swings. With the low-pass the xp section sees only the triangle
 left at the midpoint, whose charge over a half period is close to zero.
 
-| Figure, -2 mV/V, tt, extracted core | Before | After |
+| Figure, -2 mV/V, tt, extracted core | Before | After (capacitor between the midpoints) |
 |---|---|---|
 | output change, 2 us to the end of a half period, gain 32 | -1.12 to -1.15 % | 0.000 to 0.011 % |
 | the same, gain 64 | -3.96 to -4.24 % | 0.35 to 0.49 % |
@@ -86,7 +84,12 @@ the five samples read 1.4 to 2.9 uV (0.23 to 7.66 uV on the first design).
 | startup | 105 us | 105 us |
 | power | 351 uW | 387 uW |
 
-A first try with one capacitor from each midpoint to vss settled the droop as well, but the midpoints then
-started from 0 V on a supply ramp and took milliseconds to charge through the fp sections, so the startup
-run had not settled after 600 us. The capacitor between the two midpoints filters only their difference,
-and that fixed it.
+Two other forms of the low-pass failed on the way:
+
+- One capacitor from each midpoint to vss settled the droop as well, but on a supply ramp the midpoints
+  started from 0 V and took milliseconds to charge through the fp sections, so the startup run had not
+  settled after 600 us.
+- One 500 fF capacitor between middle_p and middle_n filtered the difference alike and fixed the
+  start-up, but the amplifier's .op no longer resolved at ss_hot at gains 8 and 16 (gmin and source
+  stepping failed), while the same netlist without that capacitor resolved. Returning the capacitors to
+  vcm fixed both.
