@@ -41,3 +41,7 @@ ff_cold (10 samples at gains 8, 32 and 64) ran through (one signoff sim of the o
 ff_cold, extracted core): offset 2.90, 3.24 and 2.83 uV worst. The flops' clock gate stays, because it
 keeps them still at the chop edges in normal operation, but it was not the fix. The whole sign-off runs
 after the change are recorded in doc/notes/cpu-time.md.
+
+The hold is now a set-reset latch that puts no gate on clk (doc/notes/clock-hold.md). The 40 fF stays,
+because it is the load of the route from the chip's logic. The offset bench at ff_cold ran through with
+the new hold in the whole sign-off recorded in doc/notes/cpu-time.md.

@@ -1,5 +1,10 @@
 # Input reset
 
+This note records the reset as it was first built. Three parts have changed since: the hold is now a
+set-reset latch of 19 devices (doc/notes/clock-hold.md), the bridge side of Cin is tied to inp instead
+of vcm while hold is high, and the vcm divider is four 60 kOhm segments instead of 320 kOhm
+(doc/notes/island-bias.md). The vcm figures below are those of the first design.
+
 While rst is high the clock driver holds ph1 and ph2 low, and the reset switches of the network tie
 ap, an, xp, xn, fp and fn to vcm and join outp to outn. The switches are driven by the clock driver's
 hold, not by rst, so after rst falls they stay closed until the next clk edge of either direction,
