@@ -292,3 +292,127 @@ MD3 and MD5 are open.
      - minor
      - None; the model does not carry the off switches' leakage, and the rest is not traced.
      - Open (doc/notes/behavioural-model.md). The offset rows, judged on the transistors, are met.
+
+Islands, common mode and the clock hold
+---------------------------------------
+
+The built modes were read as waveforms and reviewed again (W1 to W3, N1 to N5). The rows below follow
+those findings into the repaired design, with the cases that failed while it was built. N4 and N5
+belong to later work. Figures come from the whole `signoff run` of signoff/toubra.toml on 2026-12-23
+(build/signoff/toubra, extracted core, the other blocks as schematics) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The pseudo-resistor pair across Cfb carried the chopped output, so the output drooped through
+       each half period (1.1 % at gain 32, 4 % at gain 64, tt), and its sinh conduction turned a
+       common-mode step of the islands into a slow differential error (25 % sawtooth with the bridge
+       on 2.5 V).
+     - major
+     - Each side is two sections with 1 pF from the midpoint to vcm, so the xp section carries only
+       fp's average; the reset ties the bridge side of Cin to inp, so the islands take no
+       common-mode step (doc/notes/island-bias.md).
+     - droop (gain 32, every corner), reset_settle_cm, DROOP_RESULT
+   * - W2
+     - The keeper drove ctrl through 10 MOhm, fifty times the SC branch, and its pairs were linear
+       over tens of mV, so the common mode sat 54 to 67 mV low at gain 64 full scale; the common mode
+       also stepped at every ph2 edge (35 mV peak to peak).
+     - major
+     - Keeper into ctrl through replica-biased PMOS pseudo-resistors (31 to 140 pS), degenerated
+       pairs, and two Cs banks that change places at every edge
+       (doc/notes/keeper-pseudo-resistor.md, doc/notes/common-mode-swing.md).
+     - cm_shift_g64 and cm_shift_g64_cold, cm_ripple at every corner, CM_RESULT
+   * - W3
+     - After a reset the output alternates by the islands' equilibrium difference over beta until the
+       pseudo-resistors move them, up to 127 mV peak to peak at tt.
+     - major
+     - None in this design; the ripple-reduction loop is planned for it. The datasheet states it.
+     - ripple_after_reset (reported), W3_RESULT
+   * - N1
+     - A resistor from each island to vcm multiplies the OTA's offset square wave by 1 + Rfb/Rb.
+     - major
+     - No conductance from an island to a fixed node while measuring: the pseudo-resistor sections are
+       the only DC path of the islands, and the reset switches are open.
+     - output_ripple_bound, read from the offset runs at tt, ss_hot and ff_cold.
+   * - N2
+     - An Rfb sized at the hot corner grows by four decades at -40 C.
+     - critical
+     - Rfb keeps its replica bias (7 to 16 GOhm over the corners) and was not raised; the low-pass
+       removes the droop without it.
+     - The offset rows at ff_cold, 10 samples, none railed.
+   * - N3
+     - CI had no CPU margin left for the ripple-reduction loop.
+     - major
+     - Clock hold of 19 devices instead of 62; offset, supply and ripple decks one period shorter,
+       each shown to move no figure by more than 0.003 uV on the same five samples at tt.
+     - doc/notes/cpu-time.md, CPU_RESULT
+   * - T1
+     - Raising the pseudo-resistance tenfold cut the droop tenfold but raised the output's 20 kHz
+       fundamental with mismatch from 0.16 to 5.0 mV to 0.45 to 20 mV.
+     - major
+     - The resistance is not raised. 3 ms runs from the .op show the offset runs' square wave relaxing
+       towards twice the OTA's offset, so what those runs read is mostly the .op's error at 10 GOhm
+       nodes, which grows with the resistance (doc/notes/island-bias.md).
+     - output_ripple_bound at most 5.5 mV, RIPPLE_RESULT
+   * - MC8
+     - The gain-64 track residual, 1515 ppm as the switch opens.
+     - minor
+     - The low-pass: the residual fell to TRACK_END ppm. The 0.01 % band at gain 64 is not reached
+       within 2 us, because the closed loop settles with 0.55 us at tt.
+     - track_g64, open in signoff/pending with its figures.
+   * - MC9
+     - The gain-64 output common mode sat 66.7 mV low at 2 mV/V, so gain_change ran at 1 mV/V.
+     - minor
+     - The keeper of W2.
+     - Closed: gain_change runs at 2 mV/V, GAIN_CHANGE_RESULT
+   * - IC1
+     - A capacitor from each midpoint to vss left the midpoints at 0 V after a supply ramp, and the
+       startup run had not settled after 600 us.
+     - major
+     - The capacitors return to vcm.
+     - The startup row, 105 us at every corner.
+   * - IC2
+     - One capacitor between the two midpoints left the amplifier's .op unresolved at ss_hot at gains 8
+       and 16.
+     - major
+     - The capacitors return to vcm, one per side.
+     - gain_g8 and gain_g16 at ss_hot.
+   * - IC3
+     - The midpoints kept the output common mode of the last measurement through a reset, and
+       offset_reset rose to 15.2 uV at tt.
+     - minor
+     - The midpoints are reset to vcm with the islands.
+     - offset_reset, OFFSET_RESET_RESULT
+   * - IC4
+     - With the bridge side of Cin on inp, the bridge's own steps during a reset pull vcm through
+       16 pF, and an 80 kOhm divider left vcm 2.1 mV off when rst fell 11 us after the bridge.
+     - minor
+     - Divider of four 60 kOhm segments; the datasheet asks for rst to fall at least 11 us after the
+       bridge is on.
+     - The reset bench's vcm check at rst falling, in every reset row.
+   * - IC5
+     - The keeper's pseudo-resistor bias hung from kout, or weaker than about 20 pS at ff_cold, left
+       the .op unresolved at every corner.
+     - major
+     - The gate hangs one replica Vsg below vbn (doc/notes/keeper-pseudo-resistor.md).
+     - The .op check of the static benches at every corner.
+   * - IC6
+     - An intermediate form of the new hold stopped ff_cold offset_reset sample 3 with "timestep too
+       small" 1.8 ns into the rst edge.
+     - minor
+     - A long set device (doc/notes/clock-hold.md).
+     - offset_reset at tt, and 60 short reset runs over four corners without a stop.
+   * - IC7
+     - The droop rows read from 2 us after each edge, where the loop is still settling from the charge
+       that the feedback chopper draws from the outputs for Cfb and fp: 0.12 % at gain 32 at ss_hot
+       and 0.58 % at gain 64 at tt, against a droop of 0.01 % and 0.06 % read from 5 us.
+     - major
+     - None within this design: it needs a faster closed loop at gain 64 or less charge on fp.
+     - droop at ss_hot, droop_g64 and droop_g64_cold, open in signoff/pending with their figures.

@@ -20,10 +20,10 @@ xpa vbpc vbpc py vdd sg13_hv_pmos w=5u l=2u ng=1 $ half a core cascode finger, s
 xpb py vbpc vdd vdd sg13_hv_pmos w=2.2u l=6u ng=1 $ triode, P source drain sits Vdsat plus 0.14 to 0.17 V below vdd
 
 * COMMON-MODE DIVIDER
-xrtop1 vdd ct vss rhigh w=0.5u l=18.75u $ 60 kohm segment, four draw 14 uA at 3.3 V
-xrtop2 ct vcm vss rhigh w=0.5u l=18.75u $ equal segments keep the halves matched
-xrbot1 vcm cb vss rhigh w=0.5u l=18.75u $ same segment
-xrbot2 cb vss vss rhigh w=0.5u l=18.75u $ same segment
+xrtop1 vdd ct vss rhigh w=0.5u l=100u $ 320 kohm segment, four draw 2.6 uA at 3.3 V
+xrtop2 ct vcm vss rhigh w=0.5u l=100u $ equal segments keep the halves matched
+xrbot1 vcm cb vss rhigh w=0.5u l=100u $ same segment
+xrbot2 cb vss vss rhigh w=0.5u l=100u $ same segment
 
 * DECOUPLING
 * Bottom plates go to the rails so that their substrate capacitance stays off the lines.
