@@ -392,9 +392,10 @@ belong to later work. Figures come from the whole `signoff run` of signoff/toubr
      - offset_reset, OFFSET_RESET_RESULT
    * - IC4
      - With the bridge side of Cin on inp, the bridge's own steps during a reset pull vcm through
-       16 pF, and an 80 kOhm divider left vcm 2.1 mV off when rst fell 11 us after the bridge.
+       16 pF. A stiffer vcm divider (four 80 or 60 kOhm segments) let vcm recover within 11 us but
+       left the .op unresolved on most mismatch samples at ss_hot.
      - minor
-     - Divider of four 60 kOhm segments; the datasheet asks for rst to fall at least 11 us after the
+     - The 320 kOhm divider stays; the reset bench and the datasheet let rst fall 111 us after the
        bridge is on.
      - The reset bench's vcm check at rst falling, in every reset row.
    * - IC5

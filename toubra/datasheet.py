@@ -466,19 +466,19 @@ def build(root="."):
         "| g1 g0 set, where the gain changes | 2 us before rst rises |",
         "| rst rises, amplifier at full scale | 15 us |",
         "| bridge supply and imbalance off, then on again | ramps from 16 us and from 18 us, 1 us each |",
-        "| rst falls, at least 11 us after the bridge is on | 30.1 us, just after a rising clk edge |",
-        "| switches open, first phase (phase 2, at the falling clk edge) | 55 us |",
+        "| rst falls, at least 111 us after the bridge is on | 130.1 us, just after a rising clk edge |",
+        "| switches open, first phase (phase 2, at the falling clk edge) | 155 us |",
         "| output settled within 0.1 % of full scale, averaged over a sliding period | see below |",
         "",
         *reset_lines(root),
         "",
         "While rst is high the bridge side of Cin follows the bridge, and each step of the bridge (switched off or on) "
-        "pulls on vcm through 16 pF. vcm is the tap of a divider of four 60 kOhm segments with 3.9 pF, which is back "
-        "within 1 mV 11 us after the bridge is on at tt. "
+        "pulls on vcm through 16 pF. vcm is the tap of a 320 kOhm divider with 3.9 pF and recovers with a time constant "
+        "of about 6 us, so the reset bench lets rst fall 111 us after the bridge is on. "
         + (f"When rst rises with the bridge on, vcm moves by up to {vcm[0]:.2f} mV and is back within 1 mV after at most "
            f"{vcm[1]:.2f} us over the {len(resets['vcm'])} corners below " if vcm else "The vcm records below have not been run ")
         + "(make reset-records, doc/notes/input-reset.md). Raise rst before the bridge is switched off, change g1 g0 "
-        "before rst rises, and let rst fall at least 11 us after the bridge is on. The reset was simulated with the "
+        "before rst rises, and let rst fall at least 111 us after the bridge is on. The reset was simulated with the "
         "bridge common mode at 1.65 V (bridge on vdd) and at 1.25 V (bridge on its own 2.5 V supply, reset_settle_cm), "
         "and it settled alike at both. Other bridge common modes have not been simulated.",
         "",

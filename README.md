@@ -191,17 +191,19 @@ phase. The hold is a set-reset latch of 19 devices (doc/notes/clock-hold.md). Th
 | g1 g0 set, where the gain changes | 2 us before rst rises |
 | rst rises, amplifier at full scale | 15 us |
 | bridge supply and imbalance ramp off, then on again | from 16 us and from 18 us, 1 us each |
-| rst falls, 15.1 us after it rose and 11.1 us after the bridge is fully on | 30.1 us, 0.1 us after a rising clk edge, the latest release |
-| switches open, clock restarts with phase 2 | 55 us, the next (falling) clk edge |
+| rst falls, 115.1 us after it rose and 111.1 us after the bridge is fully on | 130.1 us, 0.1 us after a rising clk edge, the latest release |
+| switches open, clock restarts with phase 2 | 155 us, the next (falling) clk edge |
 | output within 0.1 % of full scale of its settled value, averaged over a sliding period | RESET_SETTLE_ABS us (reset_settle RESET_SETTLE us) |
 
 Conditions of use for the modes:
 
 - Change g1 g0 only before a reset: set them, then raise rst. Changing them while rst is high moved
   vcm by up to 5.6 mV on the first design (doc/notes/input-reset.md).
-- Let rst fall at least 11 us after the bridge is on. While rst is high the bridge side of Cin follows
-  the bridge, so switching the bridge pulls on vcm through 16 pF, and vcm, a divider of four 60 kOhm
-  segments with 3.9 pF, is back within 1 mV 11 us later at tt.
+- Let rst fall at least 111 us after the bridge is on. While rst is high the bridge side of Cin follows
+  the bridge, so switching the bridge pulls on vcm through 16 pF, and vcm, the tap of a 320 kOhm
+  divider with 3.9 pF, recovers with a time constant of about 6 us. At 111 us it was within 0.04 mV at
+  tt and ss_cold. A stiffer divider recovered within 11 us but left the .op of most mismatch samples
+  unresolved at ss_hot (doc/notes/island-bias.md).
 - The reset was simulated with the bridge common mode at 1.65 V (bridge on vdd) and at 1.25 V (bridge
   on its own 2.5 V supply, reset_settle_cm RESET_CM us at tt), and settled alike at both. Other bridge
   common modes have not been simulated.

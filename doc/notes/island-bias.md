@@ -70,11 +70,17 @@ islands' common mode sat 0.35 V low after a reset on the first design and its si
 sawtooth; now it stays at vcm and the output settles in 75.5 us at tt, as with the bridge at vdd/2.
 
 Tying the plates to inp means that the bridge's own steps during a reset (switched off and on again) pull
-on vcm through 16 pF of Cin. The vcm divider is therefore four 60 kOhm segments instead of 320 kOhm (14 uA,
-36 uW more), which brings vcm back within 1 mV 11 us after the bridge is on. The midpoints are reset to vcm
-with the islands. Without that, each midpoint kept the output common mode of the last measurement, the xp
-sections carried the difference to vcm after the release, and offset_reset rose to 15.2 uV at tt; with it
-the five samples read 1.4 to 2.9 uV (0.23 to 7.66 uV on the first design).
+on vcm through 16 pF of Cin, by up to 1.3 V, and vcm, the tap of a 320 kOhm divider with 3.9 pF, recovers
+with a time constant of about 6 us at tt. We first made the divider stiffer. Four 80 kOhm segments still
+left vcm 2.1 mV off when rst fell 11 us after the bridge, and four 60 kOhm segments brought it within
+0.3 mV at tt, but with either the amplifier's .op no longer resolved on most mismatch samples at ss_hot
+(6 of the 30 offset runs, 11 of the 30 supply runs and 9 of the 30 ripple runs lost in a whole sign-off
+run, most of them at ss_hot) and
+in the model's static deck at tt, while the same netlist with the 320 kOhm divider resolved every one. The
+divider is therefore unchanged, and the reset bench lets rst fall 111 us after the bridge is on, where vcm
+is back within 0.04 mV at tt and ss_cold. The datasheet asks for that delay. The midpoints are reset to
+vcm with the islands. Without that, each midpoint kept the output common mode of the last measurement,
+the xp sections carried the difference to vcm after the release, and offset_reset rose to 15.2 uV at tt.
 
 | Figure, tt | First design | Now |
 |---|---|---|
@@ -82,7 +88,6 @@ the five samples read 1.4 to 2.9 uV (0.23 to 7.66 uV on the first design).
 | reset_settle, bridge on 2.5 V | not settled, 1.12 mV over the last three periods | 75.5 us |
 | offset_reset, five samples | 0.23 to 7.66 uV | 1.36 to 2.94 uV |
 | startup | 105 us | 105 us |
-| power | 351 uW | 387 uW |
 
 Two other forms of the low-pass failed on the way:
 
@@ -93,3 +98,23 @@ Two other forms of the low-pass failed on the way:
   start-up, but the amplifier's .op no longer resolved at ss_hot at gains 8 and 16 (gmin and source
   stepping failed), while the same netlist without that capacitor resolved. Returning the capacitors to
   vcm fixed both.
+
+## Attempts on the droop rows
+
+The droop rows read the output from 2 us after each clk edge to the end of the half period, at
+-2 mV/V. Three forms of the islands' bias were run (gain bench, extracted core):
+
+| Attempt | droop, gain 32 | droop_g64 | Run |
+|---|---|---|---|
+| first design, pair across Cfb | 1.15 % at tt | 4.09 % at tt | gain bench at tt on the landed tree |
+| 500 fF between the midpoints | 0.019 % at tt, 0.135 % at ss_hot | 0.57 % at tt, 1.41 % at ss_hot | signoff sim gain at tt and ss_hot |
+| 1 pF from each midpoint to vcm | DROOP_TT at tt, DROOP_SSHOT at ss_hot | DROOP64_TT at tt, DROOP64_SSHOT at ss_hot | whole sign-off run |
+
+From the second attempt on, what the rows read is the loop settling from the step that each edge puts on
+the outputs, not droop: 0.23 mV of the 192 mV output is left at 2 us at ss_hot at gain 32 and 2.3 mV of
+421 mV at tt at gain 64, while from 5 us to the end of the half period the output moves by 0.013 mV and
+0.27 mV. The step is the charge for Cfb and fp's parasitics that the feedback chopper draws from the
+2 pF outputs when it swaps them, and it settles with the closed loop, 0.35 us at ss_hot at gain 32 and
+0.55 us at tt at gain 64. Meeting the rows as written takes a closed loop about 1.5 times faster at
+gain 64 (more tail current in the OTA) or a smaller step, which this repair does not change, so the
+three rows stay in signoff/pending.
