@@ -144,14 +144,14 @@ build/runs/reset_records/recovery/spec/values.csv:
 	$(MAKE) reset-records VIEW=extracted
 
 # Reset records, judged by no row: the vcm recovery after rst rises with the bridge left on (the minimum
-# high time of rst), rst falling 60 us after the bridge comes on, and the late bridge supply with rst held
+# high time of rst), rst falling 5 us after the bridge comes on, and the late bridge supply with rst held
 # high from power-up until 10 us after the bridge ramp
 RESET_OUT := build/runs/reset_records
 .PHONY: reset-records
 reset-records: deps check-view $(if $(filter extracted,$(VIEW)),pex,)
 	signoff sim $(RECORDS) reset_record --corner tt,ss_hot,ss_cold,ff_cold $(VIEW_FLAG) \
-	  --at toff=40u --at ton=42u --at tfall=180.1u --at tstop=405u -j $(JOBS) --out $(RESET_OUT)/vcm
+	  --at toff=40u --at ton=42u --at tfall=56u --at tstop=305u -j $(JOBS) --out $(RESET_OUT)/vcm
 	signoff sim $(RECORDS) reset_record --corner tt,ss_cold $(VIEW_FLAG) \
-	  --at ton=20u --at tfall=80.1u -j $(JOBS) --out $(RESET_OUT)/bridge_60us
+	  --at ton=20u --at tfall=25u -j $(JOBS) --out $(RESET_OUT)/bridge_5us
 	signoff sim $(RECORDS) recovery --corner tt,ss_cold $(VIEW_FLAG) \
 	  --at trelease=220u --at tstop=605u -j $(JOBS) --out $(RESET_OUT)/recovery

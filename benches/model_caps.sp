@@ -22,7 +22,7 @@ XDECODER vdd_dut 0 g1 g0 en1 en1b en2 en2b en4 en4b decoder
 
 * CIN, CFB AND THE NETWORK'S OWN LOAD
 * Each copy drives one terminal with 1 V ac and reads the current into the held xp.
-XNIN in_ap in_an in_xp in_xn in_fp in_fn vcm vcm vcm 0 en1 en1b en2 en2b en4 en4b vdd_dut 0 vbn vcm vcm network
+XNIN in_ap in_an in_xp in_xn in_fp in_fn vcm vcm vcm 0 en1 en1b en2 en2b en4 en4b vdd_dut 0 vbn network
 VINAP in_ap 0 {ap_dc} ac 1
 VINAN in_an 0 {ap_dc}
 VINXP in_xp 0 {xp_dc}
@@ -30,7 +30,7 @@ VINXN in_xn 0 {xn_dc}
 VINFP in_fp 0 {fp_dc}
 VINFN in_fn 0 {fn_dc}
 
-XNFB fb_ap fb_an fb_xp fb_xn fb_fp fb_fn vcm vcm vcm 0 en1 en1b en2 en2b en4 en4b vdd_dut 0 vbn vcm vcm network
+XNFB fb_ap fb_an fb_xp fb_xn fb_fp fb_fn vcm vcm vcm 0 en1 en1b en2 en2b en4 en4b vdd_dut 0 vbn network
 VFBAP fb_ap 0 {ap_dc}
 VFBAN fb_an 0 {ap_dc}
 VFBXP fb_xp 0 {xp_dc}
@@ -38,7 +38,7 @@ VFBXN fb_xn 0 {xn_dc}
 VFBFP fb_fp 0 {fp_dc} ac 1
 VFBFN fb_fn 0 {fn_dc}
 
-XNX nx_ap nx_an nx_xp nx_xn nx_fp nx_fn vcm vcm vcm 0 en1 en1b en2 en2b en4 en4b vdd_dut 0 vbn vcm vcm network
+XNX nx_ap nx_an nx_xp nx_xn nx_fp nx_fn vcm vcm vcm 0 en1 en1b en2 en2b en4 en4b vdd_dut 0 vbn network
 VNXAP nx_ap 0 {ap_dc}
 VNXAN nx_an 0 {ap_dc}
 VNXXP nx_xp 0 {xp_dc} ac 1
@@ -48,7 +48,7 @@ VNXFN nx_fn 0 {fn_dc}
 
 * PSEUDO-RESISTOR
 * 2 mV either side of xp's operating point across one side's pseudo-resistor pair
-XNR nr_ap nr_an nr_xp nr_xn nr_fp nr_fn vcm vcm vcm 0 en1 en1b en2 en2b en4 en4b vdd_dut 0 vbn vcm vcm network
+XNR nr_ap nr_an nr_xp nr_xn nr_fp nr_fn vcm vcm vcm 0 en1 en1b en2 en2b en4 en4b vdd_dut 0 vbn network
 VNRAP nr_ap 0 {ap_dc}
 VNRAN nr_an 0 {ap_dc}
 VNRXP nr_xp 0 {xp_dc+2m}

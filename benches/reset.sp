@@ -9,11 +9,10 @@ TOUBRA input reset with the bridge switched off and on
 * imbalance ramp to 0 V from toff and back from ton, and rst falls at tfall. g1 g0 change from
 * gain_before to gain 2 us before trise, so the reset clears what the bank switches leave on xp.
 * rst falls 0.1 us after a rising clk edge, the latest release of the clock: it restarts with phase 2
-* at the falling edge at 155 us. rst falls 111 us after the bridge is on, because the bridge's steps
-* reach vcm through Cin while rst is high and vcm must be back within 1 mV at ss_cold. The bridge runs from vbridge, which is vdd unless a row sets another
+* at the falling edge at 55 us. The bridge runs from vbridge, which is vdd unless a row sets another
 * supply, and its imbalance is in mV/V of that supply.
-.param tchop=50u tstart=5u tstop=360u
-.param trise=15u toff=16u ton=18u tfall=130.1u tedge=1u
+.param tchop=50u tstart=5u tstop=260u
+.param trise=15u toff=16u ton=18u tfall=30.1u tedge=1u
 .param imbalance=2 gain=32 gain_before=32 vbridge={vdd}
 .csparam tchop=tchop tstart=tstart tstop=tstop trise=trise toff=toff ton=ton tfall=tfall
 .csparam imbalance=imbalance gain=gain supply=vdd bridge_supply=vbridge

@@ -1,4 +1,4 @@
-.subckt network ap an xp xn fp fn outp outn vcm hold en1 en1b en2 en2b en4 en4b vdd vss vbn inp inn
+.subckt network ap an xp xn fp fn outp outn vcm hold en1 en1b en2 en2b en4 en4b vdd vss vbn
 
 * INPUT CAPACITORS
 * Each Cin is one 8 pF plate rather than 32 unit cells, because every cap_cmim carries a 55 mOhm series resistor
@@ -44,21 +44,16 @@ xbank4_n_p bank4_n en4b fn vdd sg13_hv_pmos w=4u l=0.45u ng=1 $ as xbank4_p_p
 xbank4_n_off bank4_n en4b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as xbank4_p_off
 
 * RESET SWITCHES
-* While hold is high xp, xn, fp, fn and the low-pass nodes sit at vcm, and both Cin plates on the bridge side
-* sit at inp, which is within half the imbalance of the bridge's own common mode. The islands then take no
-* common-mode step when the input chopper reconnects, whatever supply the bridge runs from, and neither Cin
-* holds any difference. The outputs are held together because nothing else holds their difference in the gap
-* state. hold comes from the clock driver, so the switches open at the clk edge that restarts the clock and not
-* while it waits. NMOS alone serves, since every node is at or below mid-rail. The island switches are small to
-* keep their charge off xp/xn.
-xreset_ap ap hold inp vss sg13_hv_nmos w=1u l=0.45u ng=1 $ with xreset_xp charges 8 pF in under 1 us
-xreset_an an hold inp vss sg13_hv_nmos w=1u l=0.45u ng=1 $ the same node as ap, so Cin stores no difference
+* While hold is high every plate of Cin and Cfb sits at vcm, so neither capacitor holds charge when it falls,
+* and the outputs are held together because nothing else holds their difference in the gap state. hold comes
+* from the clock driver, so the switches open at the clk edge that restarts the clock and not while it waits. NMOS alone
+* serves, since every node is near mid-rail. The island switches are small to keep their charge off xp/xn.
+xreset_ap ap hold vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ with xreset_xp empties 8 pF in under 1 us
+xreset_an an hold vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as xreset_ap
 xreset_xp xp hold vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ minimum, 0.1 fC of channel charge
 xreset_xn xn hold vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ as xreset_xp
 xreset_fp fp hold vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ up to 1 pF of Cfb
 xreset_fn fn hold vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as xreset_fp
-xreset_middle_p middle_p hold vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ the low-pass starts level with xp
-xreset_middle_n middle_n hold vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ as xreset_middle_p
 xreset_out outp hold outn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ outputs held together, CMFB keeps the level
 
 * BIAS CURRENTS
@@ -124,14 +119,6 @@ xpseudo_xn_outer xn gate_xn middle_n level_middle_n sg13_hv_pmos w=0.3u l=10u ng
 xpseudo_xn_inner middle_n gate_middle_n xn level_xn sg13_hv_pmos w=0.3u l=10u ng=1 $ as xpseudo_xp_inner
 xpseudo_fn_inner middle_n gate_middle_n fn level_fn sg13_hv_pmos w=0.3u l=10u ng=1 $ as xpseudo_fp_inner
 xpseudo_fn_outer fn gate_fn middle_n level_middle_n sg13_hv_pmos w=0.3u l=10u ng=1 $ as xpseudo_fp_outer
-
-* FEEDBACK LOW-PASS
-* Each midpoint carries 1 pF to vcm, so the fp section filters the chopped output and the xp section carries
-* only its average, and the output no longer droops through each half period. The capacitors go to vcm rather
-* than vss so that the midpoints ramp with vcm at power-up. One capacitor between the two midpoints filtered the
-* difference alike but left the .op unresolved at ss_hot at gains 8 and 16.
-xcmid_p middle_p vcm cap_cmim w=25.8u l=25.8u $ 1 pF, 3.5 ms with a 3.5 GOhm section at ss_hot
-xcmid_n middle_n vcm cap_cmim w=25.8u l=25.8u $ as xcmid_p
 
 * ESTIMATED PARASITICS
 Cwire_xp xp vss 20f $ shielded routing to the OTA gate

@@ -276,10 +276,10 @@ def reset_lines(root):
 
 
 def reset_records(root):
-    """The reset records of make reset-records: vcm after rst rises, rst falling 60 us after the bridge, late bridge."""
+    """The reset records of make reset-records: vcm after rst rises, rst falling 5 us after the bridge, late bridge."""
     base = Path(root) / "build" / "runs" / "reset_records"
-    found = {"vcm": {}, "bridge_60us": {}, "recovery": {}}
-    for kind, bench in (("vcm", "reset_record"), ("bridge_60us", "reset_record"), ("recovery", "recovery")):
+    found = {"vcm": {}, "bridge_5us": {}, "recovery": {}}
+    for kind, bench in (("vcm", "reset_record"), ("bridge_5us", "reset_record"), ("recovery", "recovery")):
         for path in sorted((base / kind / "spec" / bench).glob("*/post.log")):
             corner = next((name for name in CORNERS if path.parent.name.startswith(name + "_") or path.parent.name == name), None)
             if corner is not None:
@@ -297,10 +297,10 @@ def reset_record_lines(records):
         lines += [""]
     else:
         lines += ["The vcm records have not been run (make reset-records).", ""]
-    if records["bridge_60us"]:
-        lines += ["With rst falling 60 us after the bridge comes on, the output settles within 0.1 % of full scale "
+    if records["bridge_5us"]:
+        lines += ["With rst falling 5 us after the bridge comes on, the output settles within 0.1 % of full scale "
                   + ", ".join(f"{values['settle_us']:.1f} us after rst falls at {corner} ({run})"
-                              for corner, (values, run) in records["bridge_60us"].items()) + ".", ""]
+                              for corner, (values, run) in records["bridge_5us"].items()) + ".", ""]
     if records["recovery"]:
         lines += ["With the bridge supply ramped 200 us after vdd and rst held high from power-up until 220 us, the output "
                   "is within 1 % of its settled value "
