@@ -369,7 +369,7 @@ def build(root="."):
         "| clk | input | 20 kHz chop clock, full vdd swing, high selects phase 1 |",
         "| iref | input | 5 uA reference current into the pin |",
         "| g1, g0 | input | gain setting, static 3.3 V logic (table below) |",
-        "| rst | input | reset, static 3.3 V logic, active high: clocks held in the gap state, xp, xn, fp and fn at vcm, the bridge side of Cin at inp, the outputs held together |",
+        "| rst | input | reset, static 3.3 V logic, active high: clocks held in the gap state, every capacitor plate at vcm and the outputs held together |",
         "",
         "| g1 g0 | Gain | Cfb per side | Full scale at 2 mV/V and 3.3 V |",
         "|---|---|---|---|",
@@ -447,17 +447,16 @@ def build(root="."):
         "",
         "A band that is not reached is one that the error leaves again before the end of some window. At gain 64 the "
         "closed loop settles with a time constant of about 0.55 us at tt, so the kick of a capacitor reset to mid-scale "
-        "needs about 4.7 us to fall to 0.01 % of full scale, longer than the 2 us that the track_g64 row asks "
-        "(doc/notes/adc-track-time.md). Sampling without the mid-scale reset has not been simulated.",
+        "needs about 4.7 us to fall to 0.01 % of full scale, longer than the 2 us that the track_g64 row asks, and the "
+        "pseudo-resistors across Cfb add a residual that grows through the half period (doc/notes/adc-track-time.md). "
+        "Sampling without the mid-scale reset has not been simulated.",
         "",
         *image("period", "One chop period"),
         "### Reset for a switched bridge",
         "",
         "While rst is high the clock driver holds ph1 and ph2 low, the state of the non-overlap gap, so the input and "
-        "feedback choppers are open. xp, xn, fp, fn and the feedback low-pass nodes are tied to vcm, both Cin plates on "
-        "the bridge side are tied to inp, and the outputs are joined. The bridge can then be switched on or off, and the "
-        "islands are released at the bridge's own common mode, so they take no common-mode step when the chopper "
-        "reconnects. The switches follow the clock driver's hold, so when rst falls they stay closed "
+        "feedback choppers are open. Every plate of Cin and Cfb is tied to vcm and the outputs are joined. The bridge "
+        "can then be switched on or off. The switches follow the clock driver's hold, so when rst falls they stay closed "
         "until the next clk edge of either direction, at most 25 us later, where they open and the clock restarts with a "
         "whole phase. The sequence of the reset bench (benches/reset.sp):",
         "",
@@ -466,21 +465,26 @@ def build(root="."):
         "| g1 g0 set, where the gain changes | 2 us before rst rises |",
         "| rst rises, amplifier at full scale | 15 us |",
         "| bridge supply and imbalance off, then on again | ramps from 16 us and from 18 us, 1 us each |",
-        "| rst falls, at least 111 us after the bridge is on | 130.1 us, just after a rising clk edge |",
-        "| switches open, first phase (phase 2, at the falling clk edge) | 155 us |",
+        "| rst falls, at least 10 us after it rose and 5 us after the bridge is on | 30.1 us, just after a rising clk edge |",
+        "| switches open, first phase (phase 2, at the falling clk edge) | 55 us |",
         "| output settled within 0.1 % of full scale, averaged over a sliding period | see below |",
         "",
         *reset_lines(root),
         "",
-        "While rst is high the bridge side of Cin follows the bridge, and each step of the bridge (switched off or on) "
-        "pulls on vcm through 16 pF. vcm is the tap of a 320 kOhm divider with 3.9 pF and recovers with a time constant "
-        "of about 6 us, so the reset bench lets rst fall 111 us after the bridge is on. "
-        + (f"When rst rises with the bridge on, vcm moves by up to {vcm[0]:.2f} mV and is back within 1 mV after at most "
-           f"{vcm[1]:.2f} us over the {len(resets['vcm'])} corners below " if vcm else "The vcm records below have not been run ")
+        "The minimum high time of rst is 10 us. It is set by vcm, the tap of a 320 kOhm divider with 3.9 pF, which "
+        + (f"rst rising moves by up to {vcm[0]:.2f} mV and which is back within 1 mV after at most {vcm[1]:.2f} us over "
+           f"the {len(resets['vcm'])} corners below " if vcm else "rst rising moves (the records below have not been run) ")
         + "(make reset-records, doc/notes/input-reset.md). Raise rst before the bridge is switched off, change g1 g0 "
-        "before rst rises, and let rst fall at least 111 us after the bridge is on. The reset was simulated with the "
-        "bridge common mode at 1.65 V (bridge on vdd) and at 1.25 V (bridge on its own 2.5 V supply, reset_settle_cm), "
-        "and it settled alike at both. Other bridge common modes have not been simulated.",
+        "before rst rises, and let rst fall at least 5 us after the bridge is on. The reset was simulated with the "
+        "bridge common mode at half of vdd only. A bridge on another supply, whose common mode steps xp and xn when "
+        "rst falls, has not been simulated, so no wider range is stated.",
+        "",
+        "After a reset the output carries a square wave at the chop frequency, the difference that chopping holds on "
+        "the islands (the OTA's offset and the pseudo-resistors' share) over the feedback factor, because the reset "
+        "leaves the islands with none and the pseudo-resistors restore it only over milliseconds. Period means cancel "
+        "it, so an ADC that averages exact pairs of half periods does not see it, while one that samples a single "
+        "instant of each half period does. Its fundamental over the first period after rst falls is the "
+        "ripple_after_reset row above, up to about 120 mV peak to peak at gain 32.",
         "",
         *reset_record_lines(resets),
         "## Behavioural model",

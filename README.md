@@ -70,13 +70,9 @@ Where the design departs from the plan:
 - The core brings the CMFB control node out twice (ctrl and ctrlg, joined in toubra) so that the loop
   bench can open the CM loop there.
 - The pseudo-resistors are gate-biased from a 9.3 nA replica and stay between 7 and 16 GOhm over
-  process and temperature. Each side is two sections, xp to middle_p and middle_p to fp, and a 500 fF
-  capacitor between middle_p and middle_n low-passes the chopped output, so the xp section carries
-  only fp's average and the output no longer droops through each half period
-  (doc/notes/island-bias.md). The network takes vbn for that replica.
-- While rst is high the bridge side of both Cin plates is tied to inp rather than vcm, so the islands
-  are released at the bridge's own common mode. The vcm divider is four 60 kOhm segments, so that vcm
-  recovers from the bridge's steps through Cin within 11 us.
+  process and temperature. The network takes vbn for that replica. A low-pass at their midpoints and a
+  reset of the bridge side of Cin to inp were built and then taken out again, because with them the
+  .op of mismatch samples failed at ss_hot and ff_cold (doc/notes/island-bias.md).
 - Each Cin is one 8 pF cap_cmim plate, not 32 unit cells. The kit puts a 55 mOhm resistor in every
   cap_cmim, and 33 of them on xp left its .op unresolved next to the pseudo-resistor, which lost
   mismatch samples (doc/notes/input-capacitor-series-resistance.md). The ratio stays 32.004.
@@ -179,11 +175,9 @@ The gain pins g1 g0 switch the feedback capacitors (doc/notes/gain-settings.md):
 | 1 1 | 64 (36.12 dB) | 125 fF | 422 mV |
 
 While rst is high the clock driver holds ph1 and ph2 low (the gap state of the non-overlap), so the
-input and feedback choppers are open, and switches driven by the clock driver's hold tie xp, xn, fp,
-fn and the feedback low-pass nodes to vcm, tie the bridge side of both Cin plates to inp, and join
-outp to outn. The islands are therefore released at the bridge's own common mode. When rst falls, the
-clock and the switches wait for the next clk edge of either direction and then restart with a whole
-phase. The hold is a set-reset latch of 19 devices (doc/notes/clock-hold.md). The reset bench
+input and feedback choppers are open, and switches driven by the clock driver's hold tie ap, an,
+xp, xn, fp and fn to vcm and join outp to outn. When rst falls, the clock and the switches wait for
+the next clk edge of either direction and then restart with a whole phase. The reset bench
 (benches/reset.sp) runs this sequence, and the times below are those of its reset_settle run at tt:
 
 | Event | Time |
@@ -191,35 +185,29 @@ phase. The hold is a set-reset latch of 19 devices (doc/notes/clock-hold.md). Th
 | g1 g0 set, where the gain changes | 2 us before rst rises |
 | rst rises, amplifier at full scale | 15 us |
 | bridge supply and imbalance ramp off, then on again | from 16 us and from 18 us, 1 us each |
-| rst falls, 115.1 us after it rose and 111.1 us after the bridge is fully on | 130.1 us, 0.1 us after a rising clk edge, the latest release |
-| switches open, clock restarts with phase 2 | 155 us, the next (falling) clk edge |
-| output within 0.1 % of full scale of its settled value, averaged over a sliding period | RESET_SETTLE_ABS us (reset_settle RESET_SETTLE us) |
+| rst falls, 15.1 us after it rose and 11.1 us after the bridge is fully on | 30.1 us, 0.1 us after a rising clk edge, the latest release |
+| switches open, clock restarts with phase 2 | 55 us, the next (falling) clk edge |
+| output within 0.1 % of full scale of its settled value, averaged over a sliding period | 105.6 us (reset_settle 75.5 us) |
 
 Conditions of use for the modes:
 
 - Change g1 g0 only before a reset: set them, then raise rst. Changing them while rst is high moved
-  vcm by up to 5.6 mV on the first design (doc/notes/input-reset.md).
-- Let rst fall at least 111 us after the bridge is on. While rst is high the bridge side of Cin follows
-  the bridge, so switching the bridge pulls on vcm through 16 pF, and vcm, the tap of a 320 kOhm
-  divider with 3.9 pF, recovers with a time constant of about 6 us. At 111 us it was within 0.04 mV at
-  tt and ss_cold. A stiffer divider recovered within 11 us but left the .op of most mismatch samples
-  unresolved at ss_hot (doc/notes/island-bias.md).
-- The reset was simulated with the bridge common mode at 1.65 V (bridge on vdd) and at 1.25 V (bridge
-  on its own 2.5 V supply, reset_settle_cm RESET_CM us at tt), and settled alike at both. Other bridge
-  common modes have not been simulated.
-- After a reset the output carries a square wave at the chop frequency, the islands' equilibrium
-  difference over beta, until the pseudo-resistors bring the islands there over milliseconds. Over the
-  five offset_reset samples at tt its fundamental over the first period after rst falls is
-  RIPPLE_AFTER_RESET mV peak to peak (ripple_after_reset). Period means cancel it, and an ADC that
-  averages exact pairs of half periods does not see it; one that samples a single instant of each
-  half period does.
-- LATE_BRIDGE_LINE
+  vcm by up to 5.6 mV (doc/notes/input-reset.md).
+- rst must stay high at least 10 us, which covers the time vcm needs to come back within 1 mV after the charge
+  that flows into it when rst rises (at most 2.99 us, at ss_cold, over the four corners in
+  `make reset-records` of 2026-12-22), and must fall at least 5 us after the bridge is on. With rst
+  falling 5 us after the bridge comes on, the output settled 55.5 us after rst fell at tt and ss_cold.
+- With the bridge supply ramped 200 us after vdd, holding rst high from power-up until 20 us after
+  the ramp brings the output within 1 % 105 us after the ramp at tt and ss_cold, against 2205 us
+  (tt) and 2155 us (ss_cold) without the reset (`make recovery`, extracted core).
+- The reset was simulated with the bridge common mode at half of vdd only, that is a bridge on the
+  amplifier's own supply. A bridge whose common mode differs when rst falls has not been simulated,
+  so no wider range is stated.
 - An ADC that resets its 2 pF sampling capacitors to mid-scale and tracks from 12.5 us after each clk
-  edge, through about 340 Ohm, is within 0.01 % of full scale after TRACK_G8 us at gain 8 (track_g8).
-  At gain 64 the closed loop settles with a time constant of about 0.55 us, so it is within 0.1 %
-  after TRACK_G64_1000 us and does not reach 0.01 % within the window (track_g64, open in
-  signoff/pending; doc/notes/adc-track-time.md).
-- The output droop through each half period is DROOP_LINE
+  edge, through about 340 Ohm, is within 0.1 % after 0.45 us and within 0.01 % after 0.56 us at gain 8
+  (`make track` at tt, 2026-12-22). At gain 64 neither band holds to the end of every window: the
+  error as the switch opens is up to 1515 ppm of full scale, and its cause has not been traced
+  (doc/notes/adc-track-time.md).
 
 ## Use
 
