@@ -271,19 +271,16 @@ MD3 and MD5 are open.
      - Both runs share one operating point (doc/notes/adc-track-time.md).
      - `make track` of 2026-12-22: gain 8 within 100 ppm 0.56 us after the switch closes.
    * - MC8
-     - At gain 64 the sampled output leaves a residual that grows through the half period, up to
-       1515 ppm of full scale as the switch opens, so no track time holds 0.1 % or 0.01 % to the end
-       of every window.
+     - The gain-64 track residual, 1515 ppm as the switch opens.
      - minor
-     - None; the cause has not been traced.
-     - Open. `make track` records it, and the datasheet states it.
+     - None landed. With the low-pass of W1 it fell to 304 ppm, and the 0.01 % band at gain 64 is in
+       any case not reached within 2 us, because the closed loop settles with 0.55 us at tt.
+     - Open: track_g64 in signoff/pending.
    * - MC9
-     - At gain 64 and 2 mV/V the output common mode sits 66.7 mV below vcm at tt, so the reset
-       bench's settling check (common mode within 50 mV) never settles there.
+     - The gain-64 output common mode sat 66.7 mV low at 2 mV/V, so gain_change ran at 1 mV/V.
      - minor
-     - None; the cause has not been traced. gain_change runs at 1 mV/V, which gives the
-       gain-32 full-scale output.
-     - Open (doc/notes/input-reset.md).
+     - The keeper of W2.
+     - Closed: gain_change runs at 2 mV/V again.
    * - MC10
      - The duty slopes of `make model` at tt no longer agree with the transistors: -0.262 uV per % in
        the model against -0.044 uV per % on mismatch sample 2 (OTA offset -417 uV), and the
@@ -311,15 +308,15 @@ belong to later work. Figures come from the whole `signoff run` of signoff/toubr
      - Fix
      - Covered by
    * - W1
-     - The pseudo-resistor pair across Cfb carried the chopped output, so the output drooped through
-       each half period (1.1 % at gain 32, 4 % at gain 64, tt), and its sinh conduction turned a
+     - The pseudo-resistor pair across Cfb carries the chopped output, so the output droops through
+       each half period (1.1 % at gain 32, 4 % at gain 64, tt), and its sinh conduction turns a
        common-mode step of the islands into a slow differential error (25 % sawtooth with the bridge
        on 2.5 V).
      - major
-     - Each side is two sections with 1 pF from the midpoint to vcm, so the xp section carries only
-       fp's average; the reset ties the bridge side of Cin to inp, so the islands take no
-       common-mode step (doc/notes/island-bias.md).
-     - droop (gain 32, every corner), reset_settle_cm, DROOP_RESULT
+     - Built and taken out again: two sections per side with 1 pF from the midpoint to vcm, and the
+       bridge side of Cin reset to inp, met droop at gain 32 at tt and reset_settle_cm, but the .op of
+       some mismatch samples failed with the new keeper (IC8, doc/notes/island-bias.md).
+     - Open. droop, droop_g64, droop_g64_cold and reset_settle_cm are in signoff/pending.
    * - W2
      - The keeper drove ctrl through 10 MOhm, fifty times the SC branch, and its pairs were linear
        over tens of mV, so the common mode sat 54 to 67 mV low at gain 64 full scale; the common mode
@@ -328,13 +325,13 @@ belong to later work. Figures come from the whole `signoff run` of signoff/toubr
      - Keeper into ctrl through replica-biased PMOS pseudo-resistors (31 to 140 pS), degenerated
        pairs, and two Cs banks that change places at every edge
        (doc/notes/keeper-pseudo-resistor.md, doc/notes/common-mode-swing.md).
-     - cm_shift_g64 and cm_shift_g64_cold, cm_ripple at every corner, CM_RESULT
+     - cm_shift_g64 and cm_shift_g64_cold, cm_ripple at every corner
    * - W3
      - After a reset the output alternates by the islands' equilibrium difference over beta until the
        pseudo-resistors move them, up to 127 mV peak to peak at tt.
      - major
      - None in this design; the ripple-reduction loop is planned for it. The datasheet states it.
-     - ripple_after_reset (reported), W3_RESULT
+     - ripple_after_reset, reported from the offset_reset runs.
    * - N1
      - A resistor from each island to vcm multiplies the OTA's offset square wave by 1 + Rfb/Rb.
      - major
@@ -344,15 +341,14 @@ belong to later work. Figures come from the whole `signoff run` of signoff/toubr
    * - N2
      - An Rfb sized at the hot corner grows by four decades at -40 C.
      - critical
-     - Rfb keeps its replica bias (7 to 16 GOhm over the corners) and was not raised; the low-pass
-       removes the droop without it.
-     - The offset rows at ff_cold, 10 samples, none railed.
+     - Rfb keeps its replica bias (7 to 16 GOhm over the corners) and was not raised.
+     - The offset rows at ff_cold, 10 samples.
    * - N3
      - CI had no CPU margin left for the ripple-reduction loop.
      - major
      - Clock hold of 19 devices instead of 62; offset, supply and ripple decks one period shorter,
        each shown to move no figure by more than 0.003 uV on the same five samples at tt.
-     - doc/notes/cpu-time.md, CPU_RESULT
+     - doc/notes/cpu-time.md, with the clean-clone CI run.
    * - T1
      - Raising the pseudo-resistance tenfold cut the droop tenfold but raised the output's 20 kHz
        fundamental with mismatch from 0.16 to 5.0 mV to 0.45 to 20 mV.
@@ -360,36 +356,25 @@ belong to later work. Figures come from the whole `signoff run` of signoff/toubr
      - The resistance is not raised. 3 ms runs from the .op show the offset runs' square wave relaxing
        towards twice the OTA's offset, so what those runs read is mostly the .op's error at 10 GOhm
        nodes, which grows with the resistance (doc/notes/island-bias.md).
-     - output_ripple_bound at most 5.5 mV, RIPPLE_RESULT
-   * - MC8
-     - The gain-64 track residual, 1515 ppm as the switch opens.
-     - minor
-     - The low-pass: the residual fell to TRACK_END ppm. The 0.01 % band at gain 64 is not reached
-       within 2 us, because the closed loop settles with 0.55 us at tt.
-     - track_g64, open in signoff/pending with its figures.
-   * - MC9
-     - The gain-64 output common mode sat 66.7 mV low at 2 mV/V, so gain_change ran at 1 mV/V.
-     - minor
-     - The keeper of W2.
-     - Closed: gain_change runs at 2 mV/V, GAIN_CHANGE_RESULT
+     - output_ripple_bound at most 5.5 mV over the offset runs.
    * - IC1
      - A capacitor from each midpoint to vss left the midpoints at 0 V after a supply ramp, and the
        startup run had not settled after 600 us.
      - major
      - The capacitors return to vcm.
-     - The startup row, 105 us at every corner.
+     - The startup row, 105 us at every corner, with the repair in (taken out since, IC8).
    * - IC2
      - One capacitor between the two midpoints left the amplifier's .op unresolved at ss_hot at gains 8
        and 16.
      - major
      - The capacitors return to vcm, one per side.
-     - gain_g8 and gain_g16 at ss_hot.
+     - gain_g8 and gain_g16 at ss_hot, with the repair in (taken out since, IC8).
    * - IC3
-     - The midpoints kept the output common mode of the last measurement through a reset, and
+     - (With the low-pass of W1.) The midpoints kept the output common mode of the last measurement through a reset, and
        offset_reset rose to 15.2 uV at tt.
      - minor
      - The midpoints are reset to vcm with the islands.
-     - offset_reset, OFFSET_RESET_RESULT
+     - offset_reset at tt, 1.4 to 2.9 uV over its five samples with the repair in.
    * - IC4
      - With the bridge side of Cin on inp, the bridge's own steps during a reset pull vcm through
        16 pF. A stiffer vcm divider (four 80 or 60 kOhm segments) let vcm recover within 11 us but
@@ -397,7 +382,7 @@ belong to later work. Figures come from the whole `signoff run` of signoff/toubr
      - minor
      - The 320 kOhm divider stays; the reset bench and the datasheet let rst fall 111 us after the
        bridge is on.
-     - The reset bench's vcm check at rst falling, in every reset row.
+     - The reset bench's vcm check at rst falling; taken out with W1's repair.
    * - IC5
      - The keeper's pseudo-resistor bias hung from kout, or weaker than about 20 pS at ff_cold, left
        the .op unresolved at every corner.
@@ -412,8 +397,16 @@ belong to later work. Figures come from the whole `signoff run` of signoff/toubr
      - offset_reset at tt, and 60 short reset runs over four corners without a stop.
    * - IC7
      - The droop rows read from 2 us after each edge, where the loop is still settling from the charge
-       that the feedback chopper draws from the outputs for Cfb and fp: 0.12 % at gain 32 at ss_hot
-       and 0.58 % at gain 64 at tt, against a droop of 0.01 % and 0.06 % read from 5 us.
+       that the feedback chopper draws from the outputs for Cfb and fp: with the low-pass of W1 they
+       read 0.12 % at gain 32 at ss_hot and 0.58 % at gain 64 at tt, against a droop of 0.01 % and
+       0.06 % read from 5 us.
      - major
      - None within this design: it needs a faster closed loop at gain 64 or less charge on fp.
-     - droop at ss_hot, droop_g64 and droop_g64_cold, open in signoff/pending with their figures.
+     - droop rows in signoff/pending.
+   * - IC8
+     - With the low-pass of W1, the reset to inp and the new keeper, a whole sign-off run lost mismatch
+       runs of offset, supply and ripple at ss_hot and ff_cold, the startup run and the model's static
+       deck at ff_cold, each after gmin stepping failed and the transient fallback stopped.
+     - critical
+     - The low-pass and the reset to inp were taken out; the cause is not traced.
+     - The whole sign-off run of the landed tree, no run lost.
