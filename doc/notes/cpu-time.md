@@ -1,5 +1,30 @@
 # CPU time
 
+## Leaner hold, shorter decks and the new keeper
+
+Three changes were made to pay for the new rows:
+
+- The clock hold is a set-reset latch of 19 devices instead of 62 (doc/notes/clock-hold.md). One gain run
+  at tt took 47.7 s of CPU instead of 56.5 s (three alternating runs each, the machine otherwise idle),
+  16 % less, all of it device evaluation: the Newton iterations and time points were the same within
+  0.1 %. The earlier estimate of a quarter of every transient was not borne out.
+- The offset, supply and ripple decks step the imbalance in 1 us into the period that they read for the
+  gain, instead of skipping a whole period after the step, so each is one period shorter (155, 155 and
+  255 us). The gain is the ratio of the output and EMF means over the same window, so only the output's
+  settling after the step reaches it. On the same five mismatch samples at tt (signoff sim of the old and
+  new decks, extracted core, with the islands' low-pass of doc/notes/island-bias.md in the netlist) the
+  offset moved by at most 0.0023 uV, the supply change by at most 0.00001 uV and the ripple shift by at
+  most 0.000003 uV, against a twentieth of their margins of 2.3, 0.5 and 1 uV. The five runs of each
+  bench took 157 against 195 s (offset), 206 against 213 s (supply) and 176 against 188 s (ripple) of
+  wall time on a loaded machine.
+- A longer start-up deck with a coarser step saved nothing: at 100 ns instead of 50 ns the startup run
+  cost the same per microsecond, because the chop edges set the step, so it was left as it was.
+
+The new keeper adds 21 devices to the core (76 merged devices instead of 55), and the new rows add one
+reset run (reset_settle_cm), two track runs and two longer periods for gain_change.
+
+CI_RESULT
+
 ## Gain settings and input reset
 
 Each figure is the CPU time of the runs of one bench in a whole `signoff run` on this machine, read as
