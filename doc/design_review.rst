@@ -279,8 +279,8 @@ MD3 and MD5 are open.
    * - MC9
      - The gain-64 output common mode sat 66.7 mV low at 2 mV/V, so gain_change ran at 1 mV/V.
      - minor
-     - The keeper of W2.
-     - Closed: gain_change runs at 2 mV/V again.
+     - The keeper of W2, taken out again (IC8).
+     - Open: gain_change runs at 2 mV/V and is in signoff/pending.
    * - MC10
      - The duty slopes of `make model` at tt no longer agree with the transistors: -0.262 uV per % in
        the model against -0.044 uV per % on mismatch sample 2 (OTA offset -417 uV), and the
@@ -322,10 +322,11 @@ belong to later work. Figures come from the whole `signoff run` of signoff/toubr
        over tens of mV, so the common mode sat 54 to 67 mV low at gain 64 full scale; the common mode
        also stepped at every ph2 edge (35 mV peak to peak).
      - major
-     - Keeper into ctrl through replica-biased PMOS pseudo-resistors (31 to 140 pS), degenerated
-       pairs, and two Cs banks that change places at every edge
+     - Built and taken out again (IC8): keeper into ctrl through replica-biased PMOS pseudo-resistors
+       (31 to 140 pS), degenerated pairs, and two Cs banks that change places at every edge, which
+       brought cm_ripple to 1.5 to 6.1 mV and cm_shift_g64 to 1.1 mV
        (doc/notes/keeper-pseudo-resistor.md, doc/notes/common-mode-swing.md).
-     - cm_shift_g64 and cm_shift_g64_cold, cm_ripple at every corner
+     - Open: cm_shift_g64, cm_shift_g64_cold, cm_ripple and gain_change in signoff/pending.
    * - W3
      - After a reset the output alternates by the islands' equilibrium difference over beta until the
        pseudo-resistors move them, up to 127 mV peak to peak at tt.
@@ -408,5 +409,7 @@ belong to later work. Figures come from the whole `signoff run` of signoff/toubr
        runs of offset, supply and ripple at ss_hot and ff_cold, the startup run and the model's static
        deck at ff_cold, each after gmin stepping failed and the transient fallback stopped.
      - critical
-     - The low-pass and the reset to inp were taken out; the cause is not traced.
+     - The new keeper, the low-pass and the reset to inp were taken out. A second run with the keeper
+       alone lost runs the same way, so the keeper's weak path into ctrl is the likely cause; it is
+       not traced.
      - The whole sign-off run of the landed tree, no run lost.

@@ -65,9 +65,8 @@ proc mos {kind wf l nf x y flip nets {guard 1}} {
         set yd [expr {$ybot + 0.25}]
         set ys [expr {$ytop - 0.25}]
     }
-    set upright [expr {$nf == 1 && $wf >= 1}]
-    strap $drains $yd $upright
-    strap $sources $ys $upright
+    strap $drains $yd [expr {$nf == 1}]
+    strap $sources $ys [expr {$nf == 1}]
     set x0 [lindex $drains 0]
     set x1 [lindex $sources 0]
     square via2 $x0 $yd 0.2
@@ -89,8 +88,6 @@ proc mos {kind wf l nf x y flip nets {guard 1}} {
     }
 }
 
-# A single finger below 1 um of width gets a flat strap, because its gate
-# contacts at both ends come within M2.b of an upright one.
 proc strap {xs y {upright 0}} {
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
@@ -140,8 +137,8 @@ proc row {y devices {gap 2.0}} {
 set rowedge 0
 
 # Mirror a half row about the axis, exchanging the sides of each net.
-set mirror {da db folda foldb sna snb spa spb psa psb csp csn csb_p csb_n crp crn crb_p crb_n
-    outn outp fp fn xp xn inp inn ap an kt1 kt2 kr1 kr2}
+set mirror {da db folda foldb sna snb spa spb psa psb csp csn csb_p csb_n
+    outn outp fp fn xp xn inp inn ap an kt1 kt2}
 proc mirrored {half} {
     set map {}
     foreach {a b} $::mirror { lappend map $a $b $b $a }
@@ -315,14 +312,14 @@ proc cap {x y size top bot} {
     return [expr {$y + $hb + 4.0}]
 }
 
-# RHIGH KEEPER RESISTORS
+# RHIGH KEEPER RESISTOR
 # Drawn as straight segments in series, joined by metal2 at alternate ends,
 # so both terminals end at the bottom.
 
-proc resistor {xc y count length first last} {
+proc resistor {y count length first last} {
     set cell [magic::gencell_makecell sg13g2::rhigh w 0.5 l $length nx 1 snake 0 bar 0 guard 0 doports 0]
     set step 1.5
-    set x0 [expr {$xc - ($count - 1) * $step / 2.0}]
+    set x0 [expr {-($count - 1) * $step / 2.0}]
     set yc [expr {$y + $length / 2.0 + 0.45}]
     set yh [expr {$length / 2.0 + 0.24}]
     for {set i 0} {$i < $count} {incr i} {
@@ -340,7 +337,7 @@ proc resistor {xc y count length first last} {
         square via2 $xr [expr {$yc - $yh}] 0.2
         stub $net $xr [expr {$yc - $yh}]
     }
-    set ::rowedge [expr {max($::rowedge, abs($x0) + 1.0, abs($xc) + abs($xc - $x0) + 1.0)}]
+    set ::rowedge [expr {max($::rowedge, -$x0 + 1.0)}]
     return [expr {$length + 1.0}]
 }
 
@@ -398,9 +395,9 @@ proc pairblock {y} {
 # between and beside them.
 
 set edge 58.0
-set left {vss vdd tail da folda sna spa psa csp csb_p crp crb_p outn kt1 kr1 vss ctrl vcm vbn kd kout gate_k follow_k vbp
+set left {vss vdd tail da folda sna spa psa csp csb_p outn vss ctrl vcm vbn kd kout vbp
     vss ph2b ph2 ph1b ph1}
-set right {vss vdd tail db foldb snb spb psb csn csb_n crn crb_n outp kt2 kr2 vss}
+set right {vss vdd tail db foldb snb spb psb csn csb_n outp vss}
 set i 0
 foreach net $left { lappend trunk($net) [expr {-$edge - 1.0 - 1.2 * $i}]; incr i }
 set i 0
@@ -413,23 +410,19 @@ array set trunk {xp -16.5 xn 16.5 fp -18.9 fn 18.9}
 proc nfet {args} { return [concat n $args] }
 proc pfet {args} { return [concat p $args] }
 
-# keeper resistors and CMFB capacitors
-set y [expr {[resistor -20 6.8 4 25 kt1 kr1] + 6.8 + 0.8}]
-resistor 20 6.8 4 25 kr2 kt2
+# keeper resistor and CMFB capacitors
+set y [expr {[resistor 6.8 34 100 kout ctrl] + 6.8 + 0.8}]
 channel 6.0 down
 set yk [expr {$y + 7.0}]
 set ycap 0
-foreach {x size top bot} {-46 8.2 crp crb_p -30 8.2 csp csb_p -12 11.5 outn ctrl
-        12 11.5 outp ctrl 30 8.2 csn csb_n 46 8.2 crn crb_n} {
+foreach {x size top bot} {-30 8.2 csp csb_p -12 11.5 outn ctrl 12 11.5 outp ctrl 30 8.2 csn csb_n} {
     set ycap [expr {max($ycap, [cap $x $yk $size $top $bot])}]
 }
 set y [expr {$ycap + 0.8}]
 set y [expr {$y + [channel $y up] + 0.8}]
 
-# CMFB switches, the bank on ph2 next to the axis
+# CMFB switches
 set y [uprow $y [mirrored [list \
-    [nfet 1 0.45 1 0 crb_p ph2 vbn vss] [nfet 1 0.45 1 0 crp ph2 vcm vss] \
-    [nfet 1 0.45 1 0 crb_p ph1 ctrl vss] [nfet 1 0.45 1 0 crp ph1 outp vss] \
     [nfet 1 0.45 1 0 csb_p ph2 ctrl vss] [nfet 1 0.45 1 0 csp ph2 outp vss] \
     [nfet 1 0.45 1 0 csb_p ph1 vbn vss] [nfet 1 0.45 1 0 csp ph1 vcm vss]]]]
 
@@ -444,22 +437,10 @@ set y [ringrow $y [mirrored [list \
     [pfet 4 0.45 1 0 outn ph1b fp vdd] [nfet 2 0.45 1 0 outn ph1 fp vss]]]]
 
 # keeper
-set y [uprow $y [list [nfet 2.5 8 1 0 kd kd vss vss] [nfet 0.63 8 1 0 kout kout vss vss] \
-    [nfet 2.5 8 1 1 kout kd vss vss]]]
+set y [uprow $y [list [nfet 2.5 8 1 0 kd kd vss vss] [nfet 2.5 8 1 1 kout kout vss vss]]]
 set y [uprow $y [list \
-    [pfet 4 6 1 0 kt1 vbp vdd vdd] [pfet 10 1 1 0 kd outp kt1 kt1] [pfet 10 1 1 0 kout vcm kr1 kr1] \
-    [pfet 4 6 1 0 kr1 vbp vdd vdd] [pfet 2 6 1 0 kout vbp vdd vdd] [pfet 4 6 1 1 kr2 vbp vdd vdd] \
-    [pfet 10 1 1 1 kout vcm kr2 kr2] [pfet 10 1 1 1 kd outn kt2 kt2] [pfet 4 6 1 1 kt2 vbp vdd vdd]]]
-
-# keeper pseudo-resistor and its replica
-set y [uprow $y [list \
-    [pfet 0.65 10 1 0 mirror_k vbp vdd vdd] [nfet 0.65 10 1 0 mirror_k mirror_k vss vss] \
-    [nfet 0.65 10 1 0 gate_k mirror_k vss vss] [nfet 0.65 10 1 0 mirror_k mirror_k vss vss] \
-    [pfet 0.65 10 1 0 follow_k vbp vdd vdd]]]
-set y [uprow $y [list \
-    [pfet 1 4 1 0 vss vbn follow_k follow_k] [pfet 1 4 1 0 level_k level_k follow_k follow_k] \
-    [pfet 10 0.45 20 0 gate_k gate_k level_k level_k] \
-    [pfet 0.65 10 1 0 kout gate_k keep_k kout] [pfet 0.65 10 1 0 keep_k gate_k ctrl kout]]]
+    [pfet 8 6 1 0 kt1 vbp vdd vdd] [pfet 10 1 1 0 kout vcm kt1 kt1] [pfet 10 1 1 0 kd outp kt1 kt1] \
+    [pfet 10 1 1 1 kd outn kt2 kt2] [pfet 10 1 1 1 kout vcm kt2 kt2] [pfet 8 6 1 1 kt2 vbp vdd vdd]]]
 
 # sinks, interdigitated
 set y [uprow $y [mirrored [list \

@@ -72,15 +72,10 @@ XMPCB outp vbpc spb vdd sg13_hv_pmos w=20u l=2u ng=2
 
 * SWITCHED-CAPACITOR CMFB
 * ctrl and ctrlg are joined at the top. They are separate pins so that the loop bench can break the CM loop there.
-* Two banks of Cs take turns, one on the outputs while the other is refreshed, so that every clock edge moves the
-* same switches on ctrl. With a single bank the ctrl switches injected charge at the ph2 edges only, which left the
-* output common mode 23 to 35 mV apart between the two phases (doc/notes/common-mode-swing.md).
 XCCP outp ctrl cap_cmim w=11.5u l=11.5u $ Cc 200 fF
 XCCN outn ctrl cap_cmim w=11.5u l=11.5u
 XCSP csp csb_p cap_cmim w=8.2u l=8.2u $ Cs 100 fF, half of Cc
 XCSN csn csb_n cap_cmim w=8.2u l=8.2u
-XCRP crp crb_p cap_cmim w=8.2u l=8.2u $ second bank, equal to the first
-XCRN crn crb_n cap_cmim w=8.2u l=8.2u
 XMS1 csp ph1 vcm vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMS2 csb_p ph1 vbn vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMS3 csn ph1 vcm vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -89,54 +84,19 @@ XMS5 csp ph2 outp vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMS6 csb_p ph2 ctrl vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMS7 csn ph2 outn vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMS8 csb_n ph2 ctrl vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMR1 crp ph2 vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as XMS1 on the other phase
-XMR2 crb_p ph2 vbn vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMR3 crn ph2 vcm vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMR4 crb_n ph2 vbn vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMR5 crp ph1 outp vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMR6 crb_p ph1 ctrl vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMR7 crn ph1 outn vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMR8 crb_n ph1 ctrl vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * CONTINUOUS-TIME KEEPER
 * Holds the common mode at .op and with the clock stopped, when the capacitors are open. Two pairs sense outp and
-* outn against vcm, so the differential swing cancels and no resistor loads the outputs. Each pair has a tail per
-* side and a resistor between the sources, which keeps it linear to about 0.35 V, past the 0.21 V of gain 64.
-XMKT1 kt1 vbp vdd vdd sg13_hv_pmos w=4u l=6u ng=1 $ 1.25 uA, a quarter of a P unit
-XMKT2 kr1 vbp vdd vdd sg13_hv_pmos w=4u l=6u ng=1
-XMKT3 kt2 vbp vdd vdd sg13_hv_pmos w=4u l=6u ng=1
-XMKT4 kr2 vbp vdd vdd sg13_hv_pmos w=4u l=6u ng=1
-XRKD1 kt1 kr1 vss rhigh w=0.5u l=100u $ 300 kOhm, carries the whole 1.25 uA at 0.37 V
-XRKD2 kt2 kr2 vss rhigh w=0.5u l=100u
+* outn against vcm, so the differential swing cancels and no resistor loads the outputs. A pseudo-resistor into ctrl
+* has no defined value at -40 C, so a kit resistor is used instead. Its pole at ctrl stays well below the CM crossover.
+XMKT1 kt1 vbp vdd vdd sg13_hv_pmos w=8u l=6u ng=1 $ 2.5 uA, half a P unit
+XMKT2 kt2 vbp vdd vdd sg13_hv_pmos w=8u l=6u ng=1
+XMK1 kd kd vss vss sg13_hv_nmos w=2.5u l=8u ng=1 $ half a sink unit at 2.5 uA, so kout sits near vbn
+XMK2 kout kout vss vss sg13_hv_nmos w=2.5u l=8u ng=1
 XMKP1 kd outp kt1 kt1 sg13_hv_pmos w=10u l=1u ng=1
-XMKR1 kout vcm kr1 kr1 sg13_hv_pmos w=10u l=1u ng=1
+XMKR1 kout vcm kt1 kt1 sg13_hv_pmos w=10u l=1u ng=1
 XMKP2 kd outn kt2 kt2 sg13_hv_pmos w=10u l=1u ng=1
-XMKR2 kout vcm kr2 kr2 sg13_hv_pmos w=10u l=1u ng=1
-
-* A mirror subtracts the output-side drains from the vcm-side drains, and the difference and a small standing
-* current meet a diode at the sink's current density. kout therefore sits near vbn with the outputs at vcm, and
-* the light diode keeps enough gain for the .op check.
-XMK1 kd kd vss vss sg13_hv_nmos w=2.5u l=8u ng=1 $ half a sink unit at 2.5 uA
-XMK3 kout kd vss vss sg13_hv_nmos w=2.5u l=8u ng=1 $ equal to XMK1
-XMKT5 kout vbp vdd vdd sg13_hv_pmos w=2u l=6u ng=1 $ 0.63 uA standing current
-XMK2 kout kout vss vss sg13_hv_nmos w=0.63u l=8u ng=1 $ sink current density at 0.63 uA
-
-* KEEPER PSEUDO-RESISTOR
-* Two PMOS in series join kout to ctrl, with their wells on kout and their gates one replica Vsg below vbn, which
-* kout follows within about 15 mV. Together they stay between 30 and 120 pS from -40 to 85 C, at least fifteen
-* times below the 2 nS of one Cs bank, so the SC branch sets the common mode while clocking. A follower and an
-* equal diode put level_k at vbn without loading it, and the replica hangs from level_k as in the network. Every
-* current here is a whole number of one P unit, so the follower and the level diode carry exactly the same.
-* Referring the replica to kout instead, or running the chain below about 20 pS, left the amplifier's .op
-* unresolved (doc/notes/keeper-pseudo-resistor.md).
-XMKE mirror_k vbp vdd vdd sg13_hv_pmos w=0.65u l=10u ng=1 $ 160 nA, the unit of this bias
-XMKN mirror_k mirror_k vss vss sg13_hv_nmos w=1.3u l=10u ng=2 $ two units, so the replica takes half
-XMKS gate_k mirror_k vss vss sg13_hv_nmos w=0.65u l=10u ng=1 $ replica sink, 80 nA
-XMKF follow_k vbp vdd vdd sg13_hv_pmos w=0.65u l=10u ng=1 $ one unit, half to the follower and half to the replica
-XMKW vss vbn follow_k follow_k sg13_hv_pmos w=1u l=4u ng=1 $ gate only on vbn
-XMKL level_k level_k follow_k follow_k sg13_hv_pmos w=1u l=4u ng=1 $ equal to the follower at equal current
-XMKG gate_k gate_k level_k level_k sg13_hv_pmos w=200u l=0.45u ng=20 $ deep in weak inversion
-XMKC1 kout gate_k keep_k kout sg13_hv_pmos w=0.65u l=10u ng=1 $ two in series, W/L 1/13500 of the replica
-XMKC2 keep_k gate_k ctrl kout sg13_hv_pmos w=0.65u l=10u ng=1
+XMKR2 kout vcm kt2 kt2 sg13_hv_pmos w=10u l=1u ng=1
+XRK kout ctrl vss rhigh w=0.5u l=3400u $ 10 MOhm, keeper pole near 16 kHz
 
 .ends core

@@ -1,5 +1,8 @@
 # Output common mode within each chop period
 
+The second Cs bank below was part of the keeper change that was taken out of the landed design
+(doc/notes/keeper-pseudo-resistor.md). The mechanism stands, and the landed core still has one bank.
+
 ## Failure
 
 On the extracted core at tt, gain 32, the output common mode stepped at every clk edge and then

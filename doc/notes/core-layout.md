@@ -13,13 +13,12 @@ the B side on the right. From the bottom up:
 
 | Row | Contents |
 |---|---|
-| keeper degeneration | XRKD1 and XRKD2, each four straight rhigh segments of 25 um in series |
-| CMFB capacitors | XCRP, XCSP, XCCN, XCCP, XCSN, XCRN |
-| CMFB switches | XMR1, XMR2, XMR6, XMR5, XMS6, XMS5, XMS2, XMS1 and their mirror images |
+| keeper resistor | XRK as 34 straight rhigh segments of 100 um in series |
+| CMFB capacitors | XCSP, XCCN, XCCP, XCSN |
+| CMFB switches | XMS1 to XMS8 |
 | input chopper | XMIN/XMIP in mirrored pairs, inside a vss ring |
 | feedback chopper | XMFN/XMFP in mirrored pairs, inside a vss ring |
-| keeper | XMK1, XMK2, XMK3, then XMKT1 to XMKT5 with XMKP and XMKR |
-| keeper bias | XMKE, XMKN (two fingers apart), XMKS, XMKF, then XMKW, XMKL, XMKG, XMKC1 and XMKC2 |
+| keeper | XMK1, XMK2, then XMKT, XMKR and XMKP |
 | sinks | single 10 um fingers in the order QA SA SB SA, SB SA SB QB |
 | N quad, N cascodes, P cascodes, P quad | mirrored pairs |
 | P sources | two-finger pieces in the order A B A, B A B |
@@ -40,11 +39,6 @@ with vss trunks between the groups. Every signal track has a vss track on each s
 nets see the same neighbours, and the clocks and vdd come after the last vss track. All crossings are
 therefore between layers and at right angles.
 
-Drain and source stubs sit on a Metal2 strap over the generator's contacts. On a single finger below
-1 um of width (the keeper's bias devices and its light diode) the strap is flat and 0.7 um long,
-because the gate contacts that the generator puts at both ends of such a finger come within M2.b of an
-upright strap.
-
 xp and xn rise from the pair's gate tracks to the top edge at -16.5 and +16.5 um, and fp and fn run
 beside them at -18.9 and +18.9 um, down to the feedback chopper. vss shields lie on both sides of each
 (at 15.3, 17.7 and 20.1 um from the axis). The clock lines end at the P quad, two rows below the pair,
@@ -58,17 +52,14 @@ as schematics:
 | Figure | Value |
 |---|---|
 | DRC errors (kit deck) | 0 |
-| LVS | 90 devices and 23 ports match |
-| Devices in build/extracted/core.spice | 223 (one per gate finger, 8 rhigh segments) |
+| LVS | 66 devices and 23 ports match |
+| Devices in build/extracted/core.spice | 206 (one per gate finger, 34 rhigh segments) |
 | C(xp,fp), C(xn,fn) | 11 aF, 24 aF |
 | Any clock to xp or xn | none extracted |
 | C(xp,xn) | 2.2 fF |
-| Area | 62071 um2 |
-| gain_db at tt | 30.064 dB |
-| ota_gain at ss_hot (signoff/core.toml) | 102.6 dB |
-
-The second Cs bank, the keeper's degeneration and its pseudo-resistor bias replaced the 34 segments of
-the old keeper resistor, so the core became 942 um2 smaller.
+| Area | 63013 um2 |
+| gain_db at tt and ss_hot | 30.073 dB, 30.065 dB |
+| offset_uv at tt without mismatch | 0.03 uV |
 
 On Magic's netlist as extracted, with Cin still 32 unit cells, sample 3 of the ten offset samples at tt
 found no operating point. With the single-plate Cin and the merged netlist every sample has run since
@@ -76,7 +67,7 @@ found no operating point. With the single-plate Cin and the merged netlist every
 
 The build takes about 2 s, DRC 11 s, LVS 2 s and extraction 3 s. One gain run at tt took 76 s on
 Magic's extraction, against 47 s on the schematic, because Magic writes a device for every gate finger.
-`make pex` therefore merges the parallel fingers (toubra.merge, 209 fingers into 76 devices with the
+`make pex` therefore merges the parallel fingers (toubra.merge, 168 fingers into 55 devices with the
 20 dummies dropped), keeps every capacitor, and the amplifier's configuration simulates that netlist.
 signoff matches it against the schematic like Magic's own. signoff/core.toml simulates Magic's netlist
 unmerged for its gain row and reads its couplings.
@@ -84,7 +75,7 @@ unmerged for its gain row and reads its couplings.
 ## Schematic
 
 The wire loads were removed from spice/core.spice, since the extraction carries its own. XMT is now
-ng=16, XMSA and XMSB ng=3, and XMQA and XMQB ng=1, as drawn, with every total W and L unchanged. XRKD1
-and XRKD2 stay one device each, because LVS merges the drawn segments in series. The wider sink fingers moved the
+ng=16, XMSA and XMSB ng=3, and XMQA and XMQB ng=1, as drawn, with every total W and L unchanged. XRK
+stays one device, because LVS merges the drawn segments in series. The wider sink fingers moved the
 output common mode at .op from 1 mV above vcm to 11 to 13 mV below it, on the schematic and the
 extraction alike, which the .op check's 50 mV still covers.

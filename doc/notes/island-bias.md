@@ -1,20 +1,14 @@
 # Island bias
 
-The repair below was built and run, and then taken out of the landed design. With it and the new keeper
-(doc/notes/keeper-pseudo-resistor.md) the amplifier's .op no longer resolved on every mismatch sample: a
-whole sign-off run lost 1 of 30 offset runs, 4 of 30 supply runs and 2 of 30 ripple runs at ss_hot and
-ff_cold, the startup run at ff_cold ("timestep too small" at node inp 2 us into the ramp) and the model
-bench's static deck at ff_cold, every one after gmin stepping failed and ngspice fell back to a transient
-operating point. Which sample failed moved with a .nodeset on the midpoints, and removing noopiter did not
-help. The keeper alone resolved every short run that was tried at ss_hot (three samples at each gain). The
-netlists are in the history of spice/network.spice; the mechanism of the .op failure is not traced.
-
-Each island (xp, xn) is held by two equal pseudo-resistor sections in series, from xp to middle_p and from
-middle_p to fp, about 10 GOhm in all at tt. Each midpoint carries 1 pF to vcm, so the fp section and the
-capacitor low-pass the chopped output at about 30 Hz (3.5 ms at ss_hot), and the xp section carries only
-fp's average. The pseudo-resistors are still the only differential DC path of the islands, with the same
-resistance as before, so the static benches, the DC loop around the OTA and the .op are unchanged. The
-capacitors return to vcm, so the midpoints ramp with vcm at power-up.
+The repair below was built and run, and then taken out of the landed design together with the new
+keeper (doc/notes/keeper-pseudo-resistor.md). With both, the amplifier's .op no longer resolved on every
+mismatch sample: a whole sign-off run lost 1 of 30 offset runs, 4 of 30 supply runs and 2 of 30 ripple
+runs at ss_hot and ff_cold, the startup run at ff_cold and the model bench's static deck at ff_cold,
+each after gmin stepping failed and ngspice fell back to a transient operating point. A second whole run
+with the new keeper and the islands as they were lost offset, supply, ripple and gain runs in the same
+way, while the tree with the old keeper lost none, so the keeper is the part that the .op cannot
+resolve. The repair below has not been run through a whole sign-off without the new keeper. Its
+netlists are in the history of spice/network.spice.
 
 ## Droop
 

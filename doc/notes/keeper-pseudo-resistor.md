@@ -1,5 +1,14 @@
 # Keeper into ctrl through a pseudo-resistor
 
+This keeper was built and signed off in the core's own configuration, and then taken out of the landed
+design. In a whole sign-off run with it (and the islands as they were), the amplifier's .op fell back
+to a transient on mismatch samples and was lost: offset at ff_cold samples 1, 6 and 8, supply at tt,
+ss_hot and ff_cold, ripple at ff_cold, the gain run at ff_cold and the model's static deck at ff_cold,
+while the same tree with the 10 MOhm keeper lost none of the offset, supply, ripple and gain runs. The
+cause is not traced; the weak path into ctrl leaves ctrl a node of about 10 GOhm at DC, which the .op
+has to resolve through the keeper's exponential devices. The netlist and layout are in the history of
+spice/core.spice and layout/core.tcl.
+
 ## Failure
 
 The keeper drove ctrl from a diode through a 10 MOhm rhigh resistor, about 100 nS against the 2 nS
