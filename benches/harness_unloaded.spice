@@ -14,13 +14,13 @@ Cpadp inp 0 2p
 Cpadn inn 0 2p
 
 * CLOCK INVERTER
-* The clock line from the logic carries its wire load, 60 fF, about 450 um of route. With less, gear
-* stopped with "timestep too small" at node inp on a bench clock edge at ff_cold: at no load, at 20 fF
-* once the first clock hold put its gates on clk, and at 40 fF once the new hold took them off again
-* (doc/notes/clock-edge-load.md).
+* The clock line from the logic carries its wire load, 40 fF, about 300 um of route. Without a load the
+* inverter drove only the clocks block's first gates, and gear stopped with "timestep too small" at
+* node inp on a bench clock edge; with 20 fF it stopped there again at ff_cold once the clock hold's
+* gates sat on clk (doc/notes/clock-edge-load.md).
 XCLKP clk clk_src vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
 XCLKN clk clk_src 0 0 sg13_hv_nmos w=2u l=0.45u ng=1
-Cwire_clk clk 0 60f
+Cwire_clk clk 0 40f
 
 * SUPPLY SENSE AND REFERENCE
 VSENSE vdd vdd_dut 0

@@ -347,8 +347,9 @@ belong to later work. Figures come from the whole `signoff run` of signoff/toubr
    * - N3
      - CI had no CPU margin left for the ripple-reduction loop.
      - major
-     - Clock hold of 19 devices instead of 62; offset, supply and ripple decks one period shorter,
-       each shown to move no figure by more than 0.003 uV on the same five samples at tt.
+     - Offset, supply and ripple decks one period shorter, each shown to move no figure by more than
+       0.003 uV on the same five samples at tt. A clock hold of 19 devices saved 16 % of a gain run
+       but was taken out again (IC9).
      - doc/notes/cpu-time.md, with the clean-clone CI run.
    * - T1
      - Raising the pseudo-resistance tenfold cut the droop tenfold but raised the output's 20 kHz
@@ -390,6 +391,13 @@ belong to later work. Figures come from the whole `signoff run` of signoff/toubr
      - major
      - The gate hangs one replica Vsg below vbn (doc/notes/keeper-pseudo-resistor.md).
      - The .op check of the static benches at every corner.
+   * - IC9
+     - With the 19-device hold, the startup run at tt stopped with "timestep too small" at node inp
+       2 us into the ramp, and the model's static deck lost its .op at ff_cold and at tt at gain 8
+       (clean-clone CI run of 2026-12-23).
+     - major
+     - The hold was taken out; the 62-device hold stays (doc/notes/clock-hold.md).
+     - Open: N3's CPU saving is not made.
    * - IC6
      - An intermediate form of the new hold stopped ff_cold offset_reset sample 3 with "timestep too
        small" 1.8 ns into the rst edge.

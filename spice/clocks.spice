@@ -57,34 +57,82 @@ xdelay2b_n feedback2 delay2 vss vss sg13_hv_nmos w=0.3u l=5.5u ng=1 $ mirror of 
 xdelay2b_p feedback2 delay2 vdd vdd sg13_hv_pmos w=1u l=5.5u ng=1 $ mirror of phase 1
 
 * RESET HOLD
-* stored_bar follows clk_bar while rst is high and keeps its value once rst falls. hold stays high until clk
-* differs from the stored value, so the clock restarts at the first edge of either direction, also after a rst
-* pulse that holds no edge. The comparison sits in the pull-up of release with the clock gates next to vdd, so
-* with rst low its nodes stay at vdd while clk switches.
-* The falling-edge branch takes clk_true, which falls only after clk_bar has risen, so that latch1 stays low
-* as hold falls.
-* stored is sized to come up low at power-up, and with clk high that clears hold. The static benches hold clk
-* high, and a held clock there would leave the OTA without gain.
-xstore_pass_n stored_bar rst clk_bar vss sg13_hv_nmos w=1u l=0.45u ng=1 $ 1.7 V high at ss_cold against the keeper, over the inverter threshold
-xstore_n stored stored_bar vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ low threshold for the passed high
-xstore_p stored stored_bar vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 $ weak, so stored_bar wins at power-up
-xstore_keep_n stored_bar stored vss vss sg13_hv_nmos w=0.3u l=5u ng=1 $ weak, the pass gate overrides it
-xstore_keep_p stored_bar stored vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ stronger than xstore_p, so stored_bar comes up high
+* hold follows rst up at once and comes down at the first clk edge of either direction with rst low, so the
+* clock restarts with a whole phase 1 after a rising edge or a whole phase 2 after a falling one, at most
+* half a period after rst falls. Each flop is set by rst itself, so a pulse shorter than a period also ends on
+* an edge. Their own clock gate keeps the loads of clk_bar and clk_true as they were, and it clocks the flops
+* only while hold is high, so that in normal operation they stay still at the chop edges.
+xflop_clk1_n flop_clk_bar clk flop_gate vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ NAND of clk and hold, twice n in series
+xflop_clk1_hold_n flop_gate hold vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ as xflop_clk1_n
+xflop_clk1_p flop_clk_bar clk vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times the inverter n
+xflop_clk1_hold_p flop_clk_bar hold vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ as xflop_clk1_p
+xflop_clk2_n flop_clk flop_clk_bar vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ minimum, static logic
+xflop_clk2_p flop_clk flop_clk_bar vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times n for equal edges
 
-* set and clear
-* With a 1 um set device, gear stopped with "timestep too small" 1.8 ns into the rst edge in one of 20 mismatch
-* runs at ff_cold. The long device lets release fall more slowly, and hold still rises within 4 ns.
-xset_n release rst vss vss sg13_hv_nmos w=0.6u l=2u ng=1 $ long, see above; five times the keeper
-xclear_p clear rst vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ clears only with rst low
-xclear_fall_clk_p clear_fall clk_true clear vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ small load on clk_true
-xclear_fall_stored_p release stored_bar clear_fall vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ clk was high
-xclear_rise_clk_p clear_rise clk_bar clear vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ small load on clk_bar
-xclear_rise_stored_p release stored clear_rise vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ clk was low
-xrelease_keep_n release hold vss vss sg13_hv_nmos w=0.3u l=4u ng=1 $ weak, the clear stack overrides it
-xrelease_keep_p release hold vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 $ weak, rst overrides it
+* rising-edge flop, master open while clk is low
+* Every latch is skewed towards the released state (weak inverter pull-ups, NOR gates with strong PMOS and
+* weak NMOS) and preset by the caps below, so that the operating point and a supply ramp with rst low come up
+* released. The static benches hold clk high, and a held clock there would leave the OTA without gain.
+xmaster_in_n master flop_clk_bar rst vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ minimum pass gate
+xmaster_in_p master flop_clk rst vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times n
+xmaster_nor_rst_n master_bar rst vss vss sg13_hv_nmos w=0.3u l=2u ng=1 $ weak pull-down, see above
+xmaster_nor_n master_bar master vss vss sg13_hv_nmos w=0.3u l=2u ng=1 $ weak pull-down, see above
+xmaster_nor_rst_p master_stack rst vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1 $ strong pull-up, see above
+xmaster_nor_p master_bar master master_stack vdd sg13_hv_pmos w=6u l=0.45u ng=1 $ strong pull-up, see above
+xmaster_back_n master_back master_bar vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ strong pull-down
+xmaster_back_p master_back master_bar vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 $ weak pull-up, see above
+xmaster_keep_n master flop_clk master_back vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ minimum pass gate
+xmaster_keep_p master flop_clk_bar master_back vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times n
+
+* rising-edge flop, slave open while clk is high
+xslave_in_n slave flop_clk master_bar vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ minimum pass gate
+xslave_in_p slave flop_clk_bar master_bar vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times n
+xslave_out_n held slave vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ strong pull-down
+xslave_out_p held slave vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 $ weak pull-up, as in the master
+xslave_nor_rst_n rise_free rst vss vss sg13_hv_nmos w=0.3u l=2u ng=1 $ weak pull-down, see above
+xslave_nor_n rise_free held vss vss sg13_hv_nmos w=0.3u l=2u ng=1 $ weak pull-down, see above
+xslave_nor_rst_p slave_stack rst vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1 $ strong pull-up, see above
+xslave_nor_p rise_free held slave_stack vdd sg13_hv_pmos w=6u l=0.45u ng=1 $ strong pull-up, see above
+xslave_keep_n slave flop_clk_bar rise_free vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ minimum pass gate
+xslave_keep_p slave flop_clk rise_free vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 2.5 times n
+
+* falling-edge flop, the same with the clock phases swapped
+xfall_master_in_n fall_master flop_clk rst vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ as the rising-edge flop
+xfall_master_in_p fall_master flop_clk_bar rst vdd sg13_hv_pmos w=1.5u l=0.45u ng=1
+xfall_master_nor_rst_n fall_master_bar rst vss vss sg13_hv_nmos w=0.3u l=2u ng=1
+xfall_master_nor_n fall_master_bar fall_master vss vss sg13_hv_nmos w=0.3u l=2u ng=1
+xfall_master_nor_rst_p fall_master_stack rst vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1
+xfall_master_nor_p fall_master_bar fall_master fall_master_stack vdd sg13_hv_pmos w=6u l=0.45u ng=1
+xfall_master_back_n fall_master_back fall_master_bar vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xfall_master_back_p fall_master_back fall_master_bar vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1
+xfall_master_keep_n fall_master flop_clk_bar fall_master_back vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xfall_master_keep_p fall_master flop_clk fall_master_back vdd sg13_hv_pmos w=1.5u l=0.45u ng=1
+xfall_slave_in_n fall_slave flop_clk_bar fall_master_bar vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xfall_slave_in_p fall_slave flop_clk fall_master_bar vdd sg13_hv_pmos w=1.5u l=0.45u ng=1
+xfall_slave_out_n fall_held fall_slave vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xfall_slave_out_p fall_held fall_slave vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1
+xfall_slave_nor_rst_n fall_free rst vss vss sg13_hv_nmos w=0.3u l=2u ng=1
+xfall_slave_nor_n fall_free fall_held vss vss sg13_hv_nmos w=0.3u l=2u ng=1
+xfall_slave_nor_rst_p fall_slave_stack rst vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1
+xfall_slave_nor_p fall_free fall_held fall_slave_stack vdd sg13_hv_pmos w=6u l=0.45u ng=1
+xfall_slave_keep_n fall_slave flop_clk fall_free vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xfall_slave_keep_p fall_slave flop_clk_bar fall_free vdd sg13_hv_pmos w=1.5u l=0.45u ng=1
+
+* power-up preset
+xpreset_master master vss cap_cmim w=3u l=3u $ 14 fF, outweighs the pass-gate junctions to vdd
+xpreset_master_bar master_bar vdd cap_cmim w=3u l=3u $ 14 fF, the opposite side
+xpreset_held held vss cap_cmim w=3u l=3u $ as xpreset_master
+xpreset_rise_free rise_free vdd cap_cmim w=3u l=3u $ as xpreset_master_bar
+xpreset_fall_master fall_master vss cap_cmim w=3u l=3u $ as xpreset_master
+xpreset_fall_master_bar fall_master_bar vdd cap_cmim w=3u l=3u $ as xpreset_master_bar
+xpreset_fall_held fall_held vss cap_cmim w=3u l=3u $ as xpreset_master
+xpreset_fall_free fall_free vdd cap_cmim w=3u l=3u $ as xpreset_master_bar
 
 * hold driver
-xhold_n hold release vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ four latch gates and seven reset switches
-xhold_p hold release vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ rises in about 1 ns, as the earlier hold did
+* Released as soon as either flop has seen its edge with rst low.
+xhold_rise_n hold rise_free vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ four latch gates, about 35 fF
+xhold_fall_n hold fall_free vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as xhold_rise_n
+xhold_rise_p hold_stack rise_free vdd vdd sg13_hv_pmos w=5u l=0.45u ng=1 $ two in series, 2.5 times n each
+xhold_fall_p hold fall_free hold_stack vdd sg13_hv_pmos w=5u l=0.45u ng=1 $ as xhold_rise_p
 
 .ends clocks

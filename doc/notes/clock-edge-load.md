@@ -41,10 +41,3 @@ ff_cold (10 samples at gains 8, 32 and 64) ran through (one signoff sim of the o
 ff_cold, extracted core): offset 2.90, 3.24 and 2.83 uV worst. The flops' clock gate stays, because it
 keeps them still at the chop edges in normal operation, but it was not the fix. The whole sign-off runs
 after the change are recorded in doc/notes/cpu-time.md.
-
-The hold is now a set-reset latch that puts no gate on clk (doc/notes/clock-hold.md). In a whole
-sign-off run with it and 40 fF, ripple at ff_cold sample 10 stopped with "timestep too small" at node inp
-at the clk edge at 155 us. With 60 fF (about 450 um of route) the ten ripple samples at ff_cold ran
-through (signoff sim of the ripple bench at ff_cold, extracted core); the whole sign-off with 60 fF is the
-clean-clone CI run recorded in doc/notes/cpu-time.md. As before, the mechanism inside ngspice is not
-traced.

@@ -1,5 +1,12 @@
 # Clock hold
 
+This hold was built and checked at tt, ss_cold and ff_cold in the reset bench, and then taken out of the
+landed design. In a clean-clone CI run with it (and 60 fF on the bench clock line), the startup run at tt
+stopped with "timestep too small" at node inp 2 us into the supply ramp, and the model bench's static deck
+failed its .op at ff_cold and at tt at gain 8, where the latch sits with a static clock. With 40 fF, a
+whole run with it lost ripple at ff_cold sample 10 to the same kind of stop at a clk edge. The netlist is
+in the history of spice/clocks.spice.
+
 The hold of the clock driver (RESET HOLD in spice/clocks.spice) is now a set-reset latch with one
 stored bit, 15 devices in place of the two master-slave flops, their clock gate, the eight preset
 capacitors and the hold driver. With the four hold inputs of the NOR latches it has 19 devices, against

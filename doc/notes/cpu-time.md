@@ -2,9 +2,10 @@
 
 ## Leaner hold, shorter decks and the new keeper
 
-Three changes were made to pay for the new rows:
+Three changes were tried to pay for the new rows, and the second one landed:
 
-- The clock hold is a set-reset latch of 19 devices instead of 62 (doc/notes/clock-hold.md). One gain run
+- A clock hold of 19 devices instead of 62 (doc/notes/clock-hold.md), taken out again because runs stopped
+  or lost their .op with it. One gain run
   at tt took 47.7 s of CPU instead of 56.5 s (three alternating runs each, the machine otherwise idle),
   16 % less, all of it device evaluation: the Newton iterations and time points were the same within
   0.1 %. The earlier estimate of a quarter of every transient was not borne out.
@@ -20,8 +21,11 @@ Three changes were made to pay for the new rows:
 - A longer start-up deck with a coarser step saved nothing: at 100 ns instead of 50 ns the startup run
   cost the same per microsecond, because the chop edges set the step, so it was left as it was.
 
-The new keeper adds 21 devices to the core (76 merged devices instead of 55), and the new rows add one
-reset run (reset_settle_cm), two track runs and two longer periods for gain_change.
+The new rows add one reset run (reset_settle_cm), two track runs and two longer periods for
+gain_change. A clean-clone `.ci/run` of the tree with the 19-device hold, on 2026-12-23 (empty HOME,
+CI=true, shared/ beside the clone, the machine otherwise idle), took 15 min 37 s of wall time and
+93.8 CPU-minutes (user 5576 s, system 50 s), 349 tests; signoff/core.toml passed and
+signoff/toubra.toml failed on the startup and model runs named in doc/notes/clock-hold.md.
 
 CI_RESULT
 
