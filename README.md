@@ -80,6 +80,16 @@ met on the way, with their causes and fixes, are in doc/notes.
 
 ## Results
 
+The circuit (spice/ and layout/) is the one signed off on 2026-12-22, so the tables below still hold
+for it. Since then the offset, supply and ripple decks read the gain over the step's own period, one
+period shorter each (doc/notes/cpu-time.md), and the project rows for droop, output common mode, the
+reset with a bridge on its own supply, the ADC track time and the output ripple bound were added. Of
+those, output_ripple_bound and track_g8 are met, ripple_after_reset is reported, and droop,
+droop_g64, droop_g64_cold, cm_shift_g64, cm_shift_g64_cold, cm_ripple, reset_settle_cm, gain_change
+(now at 2 mV/V) and track_g64 are unmet and listed in signoff/pending with their figures, so the
+amplifier's configuration ends SIGNOFF OPEN. Repairs for them were built and taken out again
+(doc/notes/island-bias.md, doc/notes/keeper-pseudo-resistor.md, doc/notes/clock-hold.md).
+
 The datasheet, doc/datasheet.md, gives every row at every corner with its run, the conditions of use,
 the behavioural model's figures and the main curves. `make datasheet` builds it from the latest runs.
 The short summary below comes from one `make signoff` on 2026-12-22 (`signoff run` of
@@ -138,7 +148,7 @@ The last two rows read the offset runs of the locked offset row (30 samples), wi
 their own. The OTA's offset leaves the output chopper as a square wave, which the nominal
 output_ripple row does not show; the ripple-reduction loop of the plan is not built.
 
-Both configurations end with SIGNOFF PASS.
+On 2026-12-22 both configurations ended with SIGNOFF PASS.
 
 The core's own configuration passes DRC with zero errors and LVS, and holds these rows on the
 extracted core:
