@@ -27,7 +27,13 @@ CI=true, shared/ beside the clone, the machine otherwise idle), took 15 min 37 s
 93.8 CPU-minutes (user 5576 s, system 50 s), 349 tests; signoff/core.toml passed and
 signoff/toubra.toml failed on the startup and model runs named in doc/notes/clock-hold.md.
 
-CI_RESULT
+A clean-clone `.ci/run` of the landed tree (the circuit of 2026-12-22 with the shorter decks and the
+new rows), on 2026-12-23 under the same conditions, took 19 min 47 s of wall time and 126.4 CPU-minutes
+(user 7526 s, system 58 s), 349 tests, signoff/core.toml SIGNOFF PASS and signoff/toubra.toml SIGNOFF
+OPEN with the rows of signoff/pending. That is over the 120 CPU-minutes that CI must stay under on this
+machine and over the 100 that the repair was to reach. The runs of 2026-12-22 of nearly the same work
+read 96 to 121 CPU-minutes, so the new track and reset runs and the machine's spread are both in it. The
+19-device hold, which would have saved about 16 % of every transient, is out (doc/notes/clock-hold.md).
 
 ## Gain settings and input reset
 
