@@ -8,8 +8,8 @@ TOUBRA input-referred shift from synchronous supply ripple
 * The .op is taken with the bridge balanced. Period 1 is the baseline. Ripple at 0 deg runs in
 * period 2 and at 90 deg in period 3, each phase taken from the falling clk edge. The folded shift
 * settles within microseconds, so each period is averaged whole. A 0.5 mV/V step 1 us into period 4
-* gives the gain over that period. The ripple switches 1 us before each period boundary, because a supply step
-* on a clk edge stopped ff_cold sample 3 with "timestep too small" at node inp.
+* gives the gain over that period. The ripple switches 1 us before each period boundary, because a
+* supply step on a clk edge stopped ff_cold sample 3 with "timestep too small" at node inp.
 .param tchop=50u tstart=5u tstop=255u fripple=420k ripple=20m
 * The maximum step gives 24 points per ripple period, 99 ns at 420 kHz. Against 20 ns it moved the
 * figure by at most 0.012 uV over the 30 samples of the sign-off, and one run at tt took 34 s of CPU
