@@ -90,6 +90,22 @@ droop_g64, droop_g64_cold, cm_shift_g64, cm_shift_g64_cold, cm_ripple, reset_set
 amplifier's configuration ends SIGNOFF OPEN. Repairs for them were built and taken out again
 (doc/notes/island-bias.md, doc/notes/keeper-pseudo-resistor.md, doc/notes/clock-hold.md).
 
+The new rows' figures come from the clean-clone `.ci/run` of 2026-12-23 (its build/signoff/toubra/spec,
+extracted core with the other blocks as schematics):
+
+| Row | Limit | Worst figure | Where | View | Status |
+|---|---|---|---|---|---|
+| output_ripple_bound | at most 5.5 mV | 5.44 mV | ss_hot sample 10 | extracted | met |
+| track_g8 | at most 2 us | 0.563 us | tt | extracted | met |
+| droop | at most 0.1 % | 1.10 to 1.45 % | ss_cold worst | extracted | pending |
+| droop_g64, droop_g64_cold | at most 0.1 % | 4.09 % (tt), 7.48 % (ss_cold) | tt, ss_cold | extracted | pending |
+| cm_shift_g64, cm_shift_g64_cold | at most 10 mV | 53.8 mV (tt), 54.7 mV (ss_cold) | tt, ss_cold | extracted | pending |
+| cm_ripple | at most 10 mV | 28.1 to 51.3 mV | ff_cold worst | extracted | pending |
+| reset_settle_cm | at most 100 us | not settled, 1.12 mV over the last three periods | tt | extracted | pending |
+| gain_change (2 mV/V) | at most 100 us | common mode ends 66 mV from vcm | tt | extracted | pending |
+| track_g64 | at most 2 us | 0.01 % not reached | tt | extracted | pending |
+| ripple_after_reset (reported) | none | 7.6 to 127 mV | tt sample 3 worst | extracted | reported |
+
 The datasheet, doc/datasheet.md, gives every row at every corner with its run, the conditions of use,
 the behavioural model's figures and the main curves. `make datasheet` builds it from the latest runs.
 The short summary below comes from one `make signoff` on 2026-12-22 (`signoff run` of
